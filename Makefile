@@ -1,0 +1,44 @@
+PYTHON ?= python3
+VENV := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all setup test test-python test-rtl tdc sim signoff array clean
+
+all: test
+
+$(VENV)/ready: tests/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r tests/requirements.txt
+	touch $@
+
+setup: $(VENV)/ready
+
+test: test-python test-rtl
+
+test-python: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+build/rtl/tb_ctrl_%.vvp: rtl/puftick_ctrl.sv tests/rtl/tb_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -DPHASE_A=$* -o $@ rtl/puftick_ctrl.sv tests/rtl/tb_ctrl.sv
+
+test-rtl: build/rtl/tb_ctrl_0.vvp build/rtl/tb_ctrl_8.vvp build/rtl/tb_ctrl_20.vvp
+	@for image in $^; do vvp -n $$image | tee build/rtl/$$(basename $$image .vvp).log | grep -E '^(FAIL|rtl:)'; \
+	  grep -q '^rtl: 1 passed, 0 failed' build/rtl/$$(basename $$image .vvp).log || exit 1; done
+
+# one conversion run at one corner, printing its codes
+tdc:
+	signoff sim signoff/puftick.toml tdc --corner $(CORNER) --samples 0
+
+sim:
+	signoff sim signoff/puftick.toml $(BENCH) --corner $(CORNER) --samples 0
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+array:
+	$(PYTHON) scripts/gen_array.py cells/puftick_array.spice
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+"""dll bench: lock from power-down release, then the locked line's phase error and DNL."""
+
+import sys
+
+import measure
+from puftick_sim import LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
+
+RELEASE = 2e-9
+MEASURED_CYCLES = 10
+MEASURE_END = 122e-9
+START_EVENT = 124.02e-9
+STOP_EVENT = 125.33e-9
+STOP_TIME = 130e-9
+LOCK_LIMIT = 23e-12
+
+
+def deck(run):
+    vdd = run.vdd
+    start = " ".join(f"therm_start{k}" for k in range(TAPS))
+    stop = " ".join(f"therm_stop{k}" for k in range(TAPS))
+    taps = " ".join(f"v(xcore.xarray.tap{k}_p) v(xcore.xarray.tap{k}_n)" for k in range(TAPS))
+    saved = (f"v(xcore.ref_p) v(xcore.ref_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
+             "v(xcore.row_start) v(xcore.row_stop) v(lock_a) v(lock_b)")
+    return "\n".join([
+        "* puftick dll bench",
+        run.includes("puftick_array", "puftick_core"),
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.5",
+        f"vreference reference 0 pulse(0 {vdd} 0.95n 100p 100p 1.15n 2.5n)",
+        "rreference reference clk_ref 50",
+        edge_source("vpd", "pd_source", [RELEASE], vdd, start_high=True),
+        "rpd pd_source pd 50",
+        edge_source("vstart", "start_source", [START_EVENT], vdd),
+        "rstart start_source start 50",
+        edge_source("vstop", "stop_source", [STOP_EVENT], vdd),
+        "rstop stop_source stop 50",
+        "vrearm rearm_low 0 0",
+        "xrearm_start rearm_start rearm_low vdd 0 sg13g2_buf_1",
+        "xrearm_stop rearm_stop rearm_low vdd 0 sg13g2_buf_1",
+        "xcore clk_ref start stop pd clk_logic flag_start flag_stop lock_a lock_b",
+        f"+ {start}",
+        f"+ {stop}",
+        "+ rearm_start rearm_stop vdd 0 puftick_core",
+        f".save {saved}",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {STOP_TIME * 1e9:.1f}n",
+        f"write {run.path('dll.raw')} {saved}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main():
+    run = Run()
+    run_ngspice(run, "dll", deck(run))
+    wave = read_raw(run.path("dll.raw"))
+    time = wave["time"]
+    vdd = run.vdd
+    band = 0.2 * vdd
+
+    def edges(positive, negative):
+        return measure.crossings(time, measure.difference(wave[positive], wave[negative]), band=band, after=RELEASE)
+
+    line_in = edges("v(xcore.ref_p)", "v(xcore.ref_n)")
+    taps = [edges(f"v(xcore.xarray.tap{k}_p)", f"v(xcore.xarray.tap{k}_n)") for k in range(TAPS)]
+    line_out = taps[-1]
+    errors = measure.phase_errors(line_in, line_out, PERIOD)
+    pairs = [(line_in[n], errors[n]) for n in range(len(errors)) if line_in[n] < MEASURE_END - PERIOD]
+    if len(pairs) < MEASURED_CYCLES + 2:
+        raise SimError("too few line edges")
+    measured = pairs[-MEASURED_CYCLES:]
+    failed = []
+
+    figure("phase_error_ps", abs(measured[-1][1]) * 1e12)
+
+    try:
+        index = measure.settle_index([e for _, e in pairs], LOCK_LIMIT)
+        figure("lock_ns", (pairs[index][0] - RELEASE) * 1e9)
+    except measure.MeasureError as error:
+        failed.append(f"lock_ns: {error}")
+
+    try:
+        figure("loop_gain", measure.loop_gain([e for _, e in pairs], 30e-12, 600e-12))
+    except measure.MeasureError as error:
+        failed.append(f"loop_gain: {error}")
+
+    # arrival of each row clock, relative to its event pin
+    arrivals = {}
+    for row, event in (("start", START_EVENT), ("stop", STOP_EVENT)):
+        clock = measure.crossings(time, wave[f"v(xcore.row_{row})"], level=vdd / 2, after=event - 1e-9)
+        if not clock:
+            raise SimError(f"the {row} row clock never rose")
+        arrivals[row] = [clock[0] - event] * TAPS
+    figure("row_clock_skew_ps", max((max(a) - min(a)) for a in arrivals.values()) * 1e12)
+
+    # bins of the measured periods
+    bins = []
+    wrap = []
+    for entry, _ in measured:
+        period_edges = []
+        for k in range(TAPS):
+            later = [t for t in taps[k] if t > entry]
+            if not later:
+                raise SimError(f"tap {k} has no edge after {entry}")
+            period_edges.append(later[0])
+        following = [t for t in taps[0] if t > period_edges[0] + PERIOD / 2]
+        if not following:
+            raise SimError("no following period")
+        for row in ("start", "stop"):
+            values = measure.dnl(period_edges, following[0], arrivals[row])
+            bins.extend(values)
+            wrap.append(values[-1])
+    figure("dnl_lsb", abs(measure.worst(bins)))
+    figure("wrap_bin_lsb", measure.worst(wrap))
+
+    # dump node against vctrl over the measured cycles
+    first = measured[0][0]
+    offsets = [d - c for t, d, c in zip(time, wave["v(xcore.xcp.dump)"], wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]
+    figure("dump_offset_mv", abs(measure.mean(offsets)) * 1e3)
+    figure("vctrl_lock_v", measure.mean([c for t, c in zip(time, wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]))
+
+    for line in failed:
+        print(f"not measured: {line}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,148 @@
+"""Measurements of the puftick benches: edges, phase error, loop gain, DNL and codes."""
+
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def difference(first, second):
+    if len(first) != len(second):
+        raise MeasureError("vectors of unequal length")
+    return [a - b for a, b in zip(first, second)]
+
+
+def crossings(time, values, level=0.0, rising=True, band=0.0, after=None):
+    """Interpolated times at which values cross level in one direction.
+
+    A crossing counts only once the signal has been beyond level by band on
+    the other side, so that ringing near the level gives one edge.
+    """
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    if len(time) < 2:
+        raise MeasureError("too few points")
+    sign = 1.0 if rising else -1.0
+    found = []
+    armed = sign * (values[0] - level) < -band
+    for index in range(1, len(time)):
+        previous = sign * (values[index - 1] - level)
+        present = sign * (values[index] - level)
+        if not armed:
+            armed = present < -band
+            continue
+        if previous < 0.0 <= present:
+            share = -previous / (present - previous)
+            t = time[index - 1] + share * (time[index] - time[index - 1])
+            if after is None or t >= after:
+                found.append(t)
+            armed = False
+    return found
+
+
+def phase_errors(input_edges, output_edges, period):
+    """Line delay of each identified edge less one period."""
+    count = min(len(input_edges), len(output_edges))
+    if count == 0:
+        raise MeasureError("no edge pairs")
+    return [output_edges[n] - input_edges[n] - period for n in range(count)]
+
+
+def loop_gain(errors, low, high):
+    """Share of the phase error removed per cycle, median over cycles within [low, high]."""
+    ratios = []
+    for present, following in zip(errors, errors[1:]):
+        if low <= abs(present) <= high and present * following > 0:
+            ratios.append(following / present)
+    if len(ratios) < 3:
+        raise MeasureError(f"only {len(ratios)} cycles between {low} and {high}")
+    ratios.sort()
+    middle = len(ratios) // 2
+    median = ratios[middle] if len(ratios) % 2 else 0.5 * (ratios[middle - 1] + ratios[middle])
+    return 1.0 - median
+
+
+def settle_index(errors, limit):
+    """First index from which every error stays within limit."""
+    index = len(errors)
+    while index > 0 and abs(errors[index - 1]) <= limit:
+        index -= 1
+    if index == len(errors):
+        raise MeasureError(f"the error never settles within {limit}")
+    return index
+
+
+def dnl(tap_edges, next_first_edge, arrivals=None):
+    """DNL of each bin in LSB, the last bin closing on the next period's first tap.
+
+    tap_edges are the rising crossings of the taps in one period. A latch whose
+    clock arrives late by d samples its tap d early, so its code edge moves by -d.
+    """
+    count = len(tap_edges)
+    if count < 2:
+        raise MeasureError("too few taps")
+    if arrivals is None:
+        arrivals = [0.0] * count
+    if len(arrivals) != count:
+        raise MeasureError("one arrival for each tap is needed")
+    edges = [t - d for t, d in zip(tap_edges, arrivals)]
+    closing = next_first_edge - arrivals[0]
+    bins = [edges[k + 1] - edges[k] for k in range(count - 1)] + [closing - edges[-1]]
+    lsb = (closing - edges[0]) / count
+    if lsb <= 0.0:
+        raise MeasureError("taps out of order")
+    return [width / lsb - 1.0 for width in bins]
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    return max(values, key=abs)
+
+
+def ideal_code(start, stop, zero, lsb, bits=10):
+    """An ideal quantiser applied to both edges, modulo the code range."""
+    code = math.floor((stop - zero) / lsb) - math.floor((start - zero) / lsb)
+    return code % (1 << bits)
+
+
+def code_error(code, ideal, bits=10):
+    """Circular difference code - ideal, in LSB."""
+    span = 1 << bits
+    return (code - ideal + span // 2) % span - span // 2
+
+
+def level_at(time, values, when):
+    """Linear interpolation of values at one time."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when} lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def read_bits(levels, vdd):
+    """Logic levels to an integer, least significant first; a level near mid-rail is garbled."""
+    value = 0
+    for index, level in enumerate(levels):
+        if level > 0.7 * vdd:
+            value |= 1 << index
+        elif level >= 0.3 * vdd:
+            raise MeasureError(f"bit {index} at {level:.3f} V is neither high nor low")
+    return value
+
+
+def mean(values):
+    if not values:
+        raise MeasureError("mean of nothing")
+    return sum(values) / len(values)

@@ -1,0 +1,206 @@
+"""Deck assembly, ngspice runs and raw-file reading for the command benches."""
+
+import array
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TAPS = 32
+PERIOD = 2.5e-9
+LSB = PERIOD / TAPS
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Run:
+    """One corner or sample as signoff hands it to a command bench."""
+
+    def __init__(self):
+        try:
+            self.directory = os.environ["SIGNOFF_DIR"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise SimError(f"not run by signoff: {missing} is not set")
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise SimError(f"missing {path}")
+
+    def path(self, name):
+        return os.path.join(self.directory, name)
+
+    def includes(self, *cells):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in cells]
+        return "\n".join(lines)
+
+    def compile_logic(self, phase_a):
+        """Compiles the control logic for d_cosim into this run's folder."""
+        target = self.path("puftick_ctrl.vvp")
+        sources = [os.path.join(ROOT, "rtl", name) for name in ("puftick_ctrl.sv", "puftick_cosim.sv")]
+        command = ["iverilog", "-g2012", f"-DPUFTICK_PHASE_A={phase_a}", "-o", target] + sources
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SimError("iverilog failed:\n" + result.stdout + result.stderr)
+        return target
+
+    def logic_subckt(self, vvp):
+        """The control logic as a d_cosim boundary with explicit bridge edges."""
+        start = " ".join(f"therm_start{k}" for k in range(TAPS))
+        stop = " ".join(f"therm_stop{k}" for k in range(TAPS))
+        inputs = ["clk", "pd", "flag_start", "flag_stop", "lock_a", "lock_b"]
+        inputs += [f"therm_start{k}" for k in reversed(range(TAPS))]
+        inputs += [f"therm_stop{k}" for k in reversed(range(TAPS))]
+        outputs = ["rearm_start", "rearm_stop", "ready", "valid", "over"]
+        outputs += [f"code{k}" for k in reversed(range(10))]
+        code = " ".join(f"code{k}" for k in range(10))
+        digital_in = " ".join(f"{name}_d" for name in inputs)
+        digital_out = " ".join(f"{name}_d" for name in outputs)
+        low = 0.45 * self.vdd
+        high = 0.55 * self.vdd
+        return "\n".join([
+            ".subckt puftick_logic clk pd flag_start flag_stop lock_a lock_b",
+            f"+ {start}",
+            f"+ {stop}",
+            f"+ rearm_start rearm_stop ready valid over {code} vdd vss",
+            f"abridge_in [{' '.join(inputs)}] [{digital_in}] bridge_in",
+            f"acosim [{digital_in}] [{digital_out}] ctrl",
+            f"abridge_out [{digital_out}] [{' '.join(outputs)}] bridge_out",
+            f".model bridge_in adc_bridge(in_low={low:.4f} in_high={high:.4f} rise_delay=5p fall_delay=5p)",
+            f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5p',
+            f".model bridge_out dac_bridge(out_low=0 out_high={self.vdd} t_rise=30p t_fall=30p)",
+            ".ends",
+        ])
+
+
+def edge_source(name, node, times, vdd, start_high=False, edge=100e-12):
+    """PWL source with edges centred on the given times."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
+    for t in times:
+        points.append((t - edge / 2, level))
+        level = 0.0 if level else vdd
+        points.append((t + edge / 2, level))
+    text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def run_ngspice(run, deck_name, text):
+    deck = run.path(deck_name + ".sp")
+    log = run.path(deck_name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=run.directory)
+    if result.returncode != 0:
+        raise SimError(f"ngspice exited {result.returncode}, see {log}")
+    with open(log) as handle:
+        for line in handle:
+            lowered = line.lower()
+            if "timestep too small" in lowered or lowered.startswith("error"):
+                raise SimError(f"ngspice: {line.strip()} (see {log})")
+    return log
+
+
+def read_raw(path):
+    """Reads an ngspice raw file (binary or ascii, real) into a dict of lists."""
+    if not os.path.isfile(path):
+        raise SimError(f"no raw file {path}")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    names = []
+    points = variables = None
+    offset = 0
+    binary = None
+    while offset < len(data):
+        end = data.index(b"\n", offset)
+        line = data[offset:end].decode("latin-1").strip()
+        offset = end + 1
+        if line.startswith("No. Variables:"):
+            variables = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise SimError("complex raw data is not read here")
+        elif line == "Variables:":
+            if variables is None:
+                raise SimError("raw header has no variable count")
+            for _ in range(variables):
+                end = data.index(b"\n", offset)
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                names.append(fields[1].lower())
+        elif line in ("Binary:", "Values:"):
+            binary = line == "Binary:"
+            break
+    if binary is None or points is None or not names:
+        raise SimError(f"garbled raw header in {path}")
+    columns = {name: [] for name in names}
+    if binary:
+        values = array.array("d")
+        values.frombytes(data[offset:offset + 8 * points * len(names)])
+        if sys.byteorder != "little":
+            values.byteswap()
+        if len(values) != points * len(names):
+            raise SimError(f"raw data in {path} is cut short")
+        for index, name in enumerate(names):
+            columns[name] = values[index::len(names)].tolist()
+    else:
+        tokens = data[offset:].decode("latin-1").split()
+        row = 0
+        position = 0
+        if len(tokens) < points * (len(names) + 1):
+            raise SimError(f"raw data in {path} is cut short")
+        while row < points:
+            position += 1
+            for name in names:
+                columns[name].append(float(tokens[position]))
+                position += 1
+            row += 1
+    return columns
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main_guard(function):
+    try:
+        function()
+    except SimError as error:
+        print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+def macro_deck(run, title, vvp, stimulus, saved, stop, step=5e-12):
+    """The whole macro from its pins, with the control logic through d_cosim."""
+    code = " ".join(f"code{k}" for k in range(10))
+    return "\n".join([
+        f"* puftick {title} bench",
+        run.includes("puftick_array", "puftick_core", "puftick"),
+        run.logic_subckt(vvp),
+        "rsupply supply vdd 0.5",
+        "rreference reference clk_ref 50",
+        "rpd pd_source pd 50",
+        "rstart start_source start 50",
+        "rstop stop_source stop 50",
+        *stimulus,
+        f"xtdc clk_ref start stop pd ready valid over {code} vdd 0 puftick",
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        f"tran {step * 1e12:.0f}p {stop * 1e9:.3f}n",
+        f"write {run.path(title + '.raw')} {saved}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def reference_source(vdd):
+    return f"vreference reference 0 pulse(0 {vdd} 0.95n 100p 100p 1.15n 2.5n)"

@@ -1,0 +1,207 @@
+import math
+import os
+import struct
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+
+import measure  # noqa: E402
+import puftick_sim  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+LSB = 78.125e-12
+PERIOD = 2.5e-9
+
+
+def sine(frequency, phase, stop, step=1e-12):
+    time = [n * step for n in range(int(stop / step) + 1)]
+    return time, [math.sin(2 * math.pi * frequency * t + phase) for t in time]
+
+
+# crossings
+
+def test_rising_crossings_of_a_sine():
+    time, values = sine(400e6, 0.3, 10e-9)
+    edges = measure.crossings(time, values)
+    expected = [(k - 0.3 / (2 * math.pi)) / 400e6 for k in range(1, 5)]
+    assert len(edges) == 4
+    for got, want in zip(edges, expected):
+        assert abs(got - want) < 0.05e-12
+
+
+def test_falling_crossings_lead_the_rising_ones():
+    time, values = sine(400e6, 0.0, 10e-9)
+    rising = measure.crossings(time, values)
+    falling = measure.crossings(time, values, rising=False)
+    assert rising[0] == pytest.approx(2.5e-9, abs=0.05e-12)
+    assert falling[0] == pytest.approx(1.25e-9, abs=0.05e-12)
+
+
+def test_band_ignores_ringing():
+    time = [0, 1, 2, 3, 4, 5, 6]
+    values = [-1, 0.1, -0.05, 0.2, 1, -1, 1]
+    assert measure.crossings(time, values, band=0.5) == pytest.approx([0.9090909, 5.5])
+    assert len(measure.crossings(time, values)) == 3
+
+
+def test_crossings_reject_unequal_vectors():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1])
+
+
+# phase error and loop gain
+
+def test_phase_error_sign_follows_the_late_output():
+    inputs = [0.0, 2.5e-9, 5.0e-9]
+    outputs = [2.51e-9, 5.02e-9, 7.5e-9]
+    errors = measure.phase_errors(inputs, outputs, PERIOD)
+    assert errors == pytest.approx([10e-12, 20e-12, 0.0], abs=1e-18)
+
+
+def test_lock_on_twice_the_period_reads_one_period():
+    inputs = [n * PERIOD for n in range(4)]
+    outputs = [t + 2 * PERIOD for t in inputs]
+    assert measure.phase_errors(inputs, outputs, PERIOD)[0] == pytest.approx(PERIOD)
+
+
+@pytest.mark.parametrize("gain", [0.15, 0.3, 0.5])
+def test_loop_gain_of_a_geometric_lock(gain):
+    errors = [-1.5e-9 * (1 - gain) ** n for n in range(30)]
+    assert measure.loop_gain(errors, 30e-12, 600e-12) == pytest.approx(gain, abs=1e-9)
+
+
+def test_loop_gain_needs_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain([1e-12, 0.5e-12], 30e-12, 600e-12)
+
+
+def test_settle_index_finds_the_last_excursion():
+    errors = [-500e-12, -100e-12, -10e-12, 30e-12, 5e-12, -3e-12]
+    assert measure.settle_index(errors, 23e-12) == 4
+
+
+def test_settle_index_fails_when_never_settled():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_index([1e-9, 2e-9, 50e-12], 23e-12)
+
+
+# dnl
+
+def test_uniform_taps_have_no_dnl():
+    edges = [(k + 1) * LSB for k in range(32)]
+    values = measure.dnl(edges, edges[0] + PERIOD)
+    assert max(abs(v) for v in values) < 1e-9
+
+
+def test_one_long_bin_and_a_short_wrap():
+    edges = [(k + 1) * LSB for k in range(32)]
+    edges[5:] = [t + 0.3 * LSB for t in edges[5:]]
+    values = measure.dnl(edges, LSB + PERIOD)
+    assert values[4] == pytest.approx(0.3, abs=1e-9)
+    assert values[-1] == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_late_clock_moves_the_edge_early():
+    edges = [(k + 1) * LSB for k in range(32)]
+    arrivals = [0.0] * 32
+    arrivals[10] = 0.2 * LSB
+    values = measure.dnl(edges, edges[0] + PERIOD, arrivals)
+    assert values[9] == pytest.approx(-0.2, abs=1e-9)
+    assert values[10] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_dnl_rejects_missing_arrivals():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl([1.0, 2.0, 3.0], 4.0, [0.0])
+
+
+# picking a worst
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.2, -0.4]) == -0.4
+    assert measure.worst([-0.4, 0.2]) == -0.4
+    assert measure.worst([0.3, -0.1]) == 0.3
+    assert measure.worst([-0.1, 0.3]) == 0.3
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# codes
+
+def test_ideal_code_quantises_both_edges():
+    assert measure.ideal_code(0.5 * LSB, 10.2 * LSB, 0.0, LSB) == 10
+    assert measure.ideal_code(0.9 * LSB, 10.1 * LSB, 0.0, LSB) == 10
+    assert measure.ideal_code(0.1 * LSB, 10.9 * LSB, 0.0, LSB) == 10
+    assert measure.ideal_code(0.9 * LSB, 10.1 * LSB, 0.5 * LSB, LSB) == 9
+
+
+def test_ideal_code_wraps_at_the_range():
+    assert measure.ideal_code(0.0, 1030.5 * LSB, 0.0, LSB) == 6
+
+
+def test_code_error_is_circular_and_signed():
+    assert measure.code_error(12, 10) == 2
+    assert measure.code_error(10, 12) == -2
+    assert measure.code_error(1, 1023) == 2
+    assert measure.code_error(1023, 1) == -2
+
+
+def test_bits_read_least_significant_first():
+    assert measure.read_bits([1.2, 0.0, 1.2, 0.0], 1.2) == 5
+    assert measure.read_bits([0.0, 1.2, 0.0, 1.2], 1.2) == 10
+
+
+def test_a_bit_at_mid_rail_is_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.read_bits([1.2, 0.6], 1.2)
+
+
+def test_level_at_interpolates_and_bounds():
+    assert measure.level_at([0.0, 1.0, 2.0], [0.0, 1.0, 3.0], 1.5) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.level_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+# raw files
+
+def test_ascii_raw_file():
+    wave = puftick_sim.read_raw(os.path.join(CASES, "two_signals.raw"))
+    assert wave["time"] == [0.0, 1e-9, 2e-9]
+    assert wave["v(a)"] == [1.0, 1.5, 2.5]
+    assert wave["v(b)"] == [-2.0, -1.0, 0.0]
+
+
+def test_binary_raw_file(tmp_path):
+    header = ("Title: binary\nDate: test case\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    path = tmp_path / "binary.raw"
+    path.write_bytes(header.encode() + struct.pack("<4d", 0.0, 0.25, 1e-9, 0.75))
+    wave = puftick_sim.read_raw(str(path))
+    assert wave["time"] == [0.0, 1e-9]
+    assert wave["v(a)"] == [0.25, 0.75]
+
+
+def test_binary_raw_file_cut_short(tmp_path):
+    header = ("Title: binary\nDate: test case\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    path = tmp_path / "short.raw"
+    path.write_bytes(header.encode() + struct.pack("<3d", 0.0, 0.25, 1e-9))
+    with pytest.raises(puftick_sim.SimError):
+        puftick_sim.read_raw(str(path))
+
+
+@pytest.mark.parametrize("name", ["garbled_header.raw", "short_values.raw", "missing.raw"])
+def test_bad_raw_files_fail(name):
+    with pytest.raises((puftick_sim.SimError, ValueError)):
+        puftick_sim.read_raw(os.path.join(CASES, name))
+
+
+def test_edge_source_centres_its_edges():
+    line = puftick_sim.edge_source("vin", "in", [1e-9], 1.2)
+    assert "950.000p 0.0000" in line and "1050.000p 1.2000" in line
