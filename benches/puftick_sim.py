@@ -61,8 +61,8 @@ class Run:
         code = " ".join(f"code{k}" for k in range(10))
         digital_in = " ".join(f"{name}_d" for name in inputs)
         digital_out = " ".join(f"{name}_d" for name in outputs)
-        low = 0.45 * self.vdd
-        high = 0.55 * self.vdd
+        # one threshold, because a band between in_low and in_high reads as x, and x makes edges
+        threshold = 0.5 * self.vdd
         return "\n".join([
             ".subckt puftick_logic clk pd flag_start flag_stop lock_a lock_b",
             f"+ {start}",
@@ -71,7 +71,7 @@ class Run:
             f"abridge_in [{' '.join(inputs)}] [{digital_in}] bridge_in",
             f"acosim [{digital_in}] [{digital_out}] ctrl",
             f"abridge_out [{digital_out}] [{' '.join(outputs)}] bridge_out",
-            f".model bridge_in adc_bridge(in_low={low:.4f} in_high={high:.4f} rise_delay=5p fall_delay=5p)",
+            f".model bridge_in adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f} rise_delay=5p fall_delay=5p)",
             f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5p',
             f".model bridge_out dac_bridge(out_low=0 out_high={self.vdd} t_rise=30p t_fall=30p)",
             ".ends",

@@ -1,20 +1,23 @@
 `timescale 1ps/1ps
 
-// d_cosim lists its nodes most significant bit first
+// d_cosim lists each port most significant bit first, and its Icarus
+// interface drops ports wider than 32 bits, so the inputs come in three
 module puftick_cosim (
-  input  logic [69:0] din,
+  input  logic [5:0]  control,
+  input  logic [31:0] therm_start,
+  input  logic [31:0] therm_stop,
   output logic [14:0] dout
 );
 
   puftick_ctrl #(.PHASE_A(`PUFTICK_PHASE_A)) ctrl (
-    .clk         (din[69]),
-    .pd          (din[68]),
-    .flag_start  (din[67]),
-    .flag_stop   (din[66]),
-    .lock_a      (din[65]),
-    .lock_b      (din[64]),
-    .therm_start (din[63:32]),
-    .therm_stop  (din[31:0]),
+    .clk         (control[5]),
+    .pd          (control[4]),
+    .flag_start  (control[3]),
+    .flag_stop   (control[2]),
+    .lock_a      (control[1]),
+    .lock_b      (control[0]),
+    .therm_start (therm_start),
+    .therm_stop  (therm_stop),
     .rearm_start (dout[14]),
     .rearm_stop  (dout[13]),
     .ready       (dout[12]),

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation against the specification.
+Each finding below keeps its failing case, its severity, the fix taken into the design and the bench
+or test that covers it. The status column says whether that bench or test exists and has been run.
+Figures quoted in the status column come from the runs listed in the results table of the README.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - About 45 flip-flops on the 400 MHz clock draw 0.45 to 0.6 mW, so the macro would draw about
+       1.7 mW, while a power bench with the logic in d_cosim draws nothing for it and passes.
+     - blocks active power, false pass
+     - Every register but the counters and the first synchroniser stages sits behind a latch-based
+       clock gate. The power bench adds the synthesised logic as transistors and prints both parts.
+     - power, tt
+     - clock gate in the RTL. The transistor logic part is not built, so logic_power_mw and
+       active_power_mw are pending.
+   * - R2
+     - With a fixed interval the quantisation error is sqrt(f(1 - f)) LSB rms, 39.1 ps at f = 0.5,
+       so the worst of 16 intervals depended on the intervals chosen.
+     - blocks precision
+     - Each interval is dithered over one LSB as well as the start phase, so quantisation alone
+       gives 31.9 ps. INL on both edges is budgeted at 22 ps.
+     - model precision measurement and its test
+     - not built (model pending)
+   * - R3
+     - 1,573 devices made the tdc run 41 CPU minutes, past the 30-minute limit of one run.
+     - blocks CI
+     - Dummy columns carry no latches, lock samplers sit in the pfd, latches have 12 devices or
+       fewer. Lock within 100 ns, tdc 302 ns, dll 130 ns.
+     - CPU time of each bench at tt, recorded in doc/simulation_cost.rst
+     - run at tt
+   * - R4
+     - A planted element fault in the array schematic moves nothing once the array is extracted.
+     - blocks CI
+     - Circuit faults go into blocks simulated as written: the element's starving NMOS at minimum
+       width (line) and the charge pump's DN mirror at twice the UP (dll).
+     - the two circuit faults
+     - not built (faults pending)
+   * - R5
+     - The wrap bin carries the whole static phase error. At 23 ps it reads -0.29 LSB and with
+       mismatch and skew reaches 0.51 LSB.
+     - no DNL margin
+     - Phase error design target 12 ps. The wrap bin is printed on its own.
+     - dll, wrap_bin_lsb beside phase_error_ps
+     - run
+   * - R6
+     - A 2% tap load change between a row's precharged and held states moves tap 31 by 0.64 LSB
+       before the loop corrects it.
+     - degrades codes
+     - The latch input pair is small, so the held state changes the tap load by 0.8% at most.
+     - line, held_shift_pct; tdc, a stop 5 ns after a start near tap 31
+     - run
+   * - R7
+     - Lock samplers fired by the line-input edge centred their window on their own clock delay, so
+       a locked line read out of window and ready never rose.
+     - blocks wake
+     - Two identical samplers cross-sample the pfd's own inputs, each behind one replica element.
+     - pfd bench, lock window on both sides
+     - run on the pfd alone. window_margin_ps in the dll bench is not built yet.
+   * - R8
+     - A level blank of the pfd's reference input passed a rising edge at release, so the pfd
+       compared edge k with edge k and drove the delay to zero.
+     - blocks wake
+     - The reference flip-flop is held (D low) until the first feedback edge has set the feedback
+       flip-flop.
+     - pfd bench, first correction after release; dll and tdc from release
+     - run
+   * - R9
+     - No differential-pair buffer can hold the dump node over the pump's range at ss_cold.
+     - threatens phase error
+     - The dump node is held by a diode-connected copy of the starving NMOS fed from the replica
+       current, with no feedback.
+     - dll, dump_offset_mv
+     - run
+   * - R10
+     - Nothing marked the stored start as valid, so a start before ready or a stop before any start
+       gave a wrong code.
+     - blocks first code
+     - A start-valid bit, cleared at reset and while ready is low. A stop with no valid start gives no
+       valid pulse.
+     - tdc (start during acquisition, stop with no valid start), RTL test
+     - run
+   * - R11
+     - Counter B counting on its own could differ from A by one after an asynchronous release.
+     - blocks codes
+     - Reset leaves through a two-stage synchroniser, and B copies A on the falling edge.
+     - RTL test with pd released at 16 phases of a period
+     - run
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - The tdc bench runs the logic as RTL, so counter clock-to-output and clock-tree delays are
+       absent, and a 0.7 ns later counter change at ss_hot would pass every row while the routed
+       logic misreads the coarse count.
+     - threatens codes
+     - The routed logic's clock-to-counter and event-to-capture delays must be reported against tap 0
+       at each corner, held within 4 LSB of the select offset, and used in the tdc bench.
+     - flow and tdc with routed delays
+     - not built (flow pending)
+   * - S2
+     - The DNL figure leaves out the latches' input offset, which moves each code edge by about
+       1.6 ps rms.
+     - understates DNL
+     - Each latch's decision-time offset, measured under mismatch with the real tap edge, is added
+       to its bin edge.
+     - dll, dnl_lsb
+     - not built (latch offset term pending)
+   * - S3
+     - The pd bench runs the logic through d_cosim and so leaves out its leakage.
+     - understates pd current
+     - The pd bench adds the supply current of the logic's transistor netlist, held in reset with its
+       clock stopped, at the same corner.
+     - pd
+     - not built (transistor logic pending)
