@@ -205,3 +205,24 @@ def test_bad_raw_files_fail(name):
 def test_edge_source_centres_its_edges():
     line = puftick_sim.edge_source("vin", "in", [1e-9], 1.2)
     assert "950.000p 0.0000" in line and "1050.000p 1.2000" in line
+
+
+# supply power
+
+def test_mean_power_of_a_constant_load():
+    import power
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    assert power.mean_power(time, [1.2] * 4, [1e-3] * 4, (0.5e-9, 2.5e-9)) == pytest.approx(1.2e-3)
+
+
+def test_mean_power_of_a_ramp_weights_by_time():
+    import power
+    time = [0.0, 1e-9, 4e-9]
+    current = [0.0, 1e-3, 1e-3]
+    assert power.mean_power(time, [1.0] * 3, current, (0.0, 4e-9)) == pytest.approx((0.5e-12 + 3e-12) / 4e-9)
+
+
+def test_mean_power_needs_the_whole_window():
+    import power
+    with pytest.raises(puftick_sim.SimError):
+        power.mean_power([0.0, 1e-9], [1.0, 1.0], [1.0, 1.0], (0.0, 2e-9))
