@@ -1,17 +1,25 @@
-* provisional first cut, sizes to be set by the latch bench
 .subckt puftick_latch in_p in_n clk q vdd vss
-* tail and input pair
-xt tail clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-xip xa in_p tail vss sg13_lv_nmos w=0.3u l=0.13u
-xin xb in_n tail vss sg13_lv_nmos w=0.3u l=0.13u
+* input pair
+* Sources sit on vss and the clock switches sit above the pair, so an input
+* device sees the same source and drain potentials precharged and held, which
+* keeps the tap load steady while a row holds its decision.
+xip dp in_p vss vss sg13_lv_nmos w=0.4u l=0.13u
+xin dn in_n vss vss sg13_lv_nmos w=0.4u l=0.13u
+
+* clock switches
+xcp sp clk dp vss sg13_lv_nmos w=0.6u l=0.13u
+xcn sn clk dn vss sg13_lv_nmos w=0.6u l=0.13u
+
 * regeneration
-xla xa xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xlb xb xa vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xna xa xb tail vss sg13_lv_nmos w=0.3u l=0.13u
-xnb xb xa tail vss sg13_lv_nmos w=0.3u l=0.13u
+xnp xp xn sp vss sg13_lv_nmos w=0.6u l=0.13u
+xnn xn xp sn vss sg13_lv_nmos w=0.6u l=0.13u
+xpp xp xn vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xpn xn xp vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+
 * precharge
-xra xa clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xrb xb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xrp xp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xrn xn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
 * output, high when in_p won
-xo q xa vdd vss sg13g2_inv_1
+xo q xp vdd vss sg13g2_inv_1
 .ends
