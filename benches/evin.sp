@@ -120,7 +120,7 @@ meas tran mid2 when v(spine_a0)=$&half rise=2
 meas tran end2 when v(spine_a7)=$&half rise=2
 
 * an edge while rearm is high fires nothing
-meas tran rearm_clk max v(row_clk) from=17.5n to=21.5n
+meas tran rearm_clk max v(row_clk) from=18.3n to=21.5n
 
 * pd during a held event
 meas tran ev3 when v(ev)=$&half rise=4

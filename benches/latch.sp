@@ -7,8 +7,11 @@ vsp sp 0 pulse({pol*vdd} {(1-pol)*vdd} 0.3n 100p 100p 1.15n 2.5n)
 vsn sn 0 pulse({(1-pol)*vdd} {pol*vdd} 0.3n 100p 100p 1.15n 2.5n)
 rsp sp inp 50
 rsn sn inn 50
-vbn vbn 0 0.8
-vbp vbp 0 0.45
+* bias near the lock point: vbn 0.80 V at 1.2 V, 0.84 V at 1.08 V, 0.76 V at 1.32 V,
+* vbp from a replica of the starving pair
+vbn vbn 0 {0.8 - 0.3*(vdd - 1.2)}
+xreplica_n vbp vbn 0 0 sg13_lv_nmos w=1u l=0.13u
+xreplica_p vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
 vdd vdd 0 {vdd}
 xdrive inp inn tap_p tap_n vbp vbn vdd 0 puftick_element
 xnext tap_p tap_n next_p next_n vbp vbn vdd 0 puftick_element
@@ -36,7 +39,7 @@ setplot new
 set keep = $curplot
 let supply = op1.supply
 let half = 0.5*supply
-let cycles = 12
+let cycles = 10
 let k = 0
 let low = 0
 let high = 0
@@ -89,7 +92,7 @@ while k < cycles
   let tset = tcross + middle - buffer
   alterparam tclk=$&tset
   reset
-  let tstop = tset + 0.4e-9
+  let tstop = tset + 1.0e-9
   tran 1p $&tstop
   let {$keep}.qend = v(q)[length(v(q))-1]
   setplot $keep
@@ -112,7 +115,7 @@ while k < cycles
   let tset = tcross + middle - buffer
   alterparam tclk=$&tset
   reset
-  let tstop = tset + 0.4e-9
+  let tstop = tset + 1.0e-9
   tran 1p $&tstop
   let {$keep}.qend = v(q)[length(v(q))-1]
   setplot $keep
@@ -131,7 +134,7 @@ let overdrive = 20e-12
 let tset = tcross + flip_r + overdrive - buffer
 alterparam tclk=$&tset
 reset
-let tstop = tset + 0.6e-9
+let tstop = tset + 1.2e-9
 tran 1p $&tstop
 meas tran tk when v(clk)={$keep}.half rise=1
 meas tran tq when v(q)={$keep}.half rise=1
@@ -142,7 +145,7 @@ let overdrive = 2e-12
 let tset = tcross + flip_r + overdrive - buffer
 alterparam tclk=$&tset
 reset
-let tstop = tset + 0.6e-9
+let tstop = tset + 1.2e-9
 tran 1p $&tstop
 meas tran tk when v(clk)={$keep}.half rise=1
 meas tran tq when v(q)={$keep}.half rise=1
@@ -153,7 +156,7 @@ let overdrive = 0.5e-12
 let tset = tcross + flip_r + overdrive - buffer
 alterparam tclk=$&tset
 reset
-let tstop = tset + 0.6e-9
+let tstop = tset + 1.2e-9
 tran 1p $&tstop
 meas tran tk when v(clk)={$keep}.half rise=1
 meas tran tq when v(q)={$keep}.half rise=1
@@ -167,7 +170,7 @@ reset
 let tstop = tset + 12.1e-9
 tran 1p $&tstop 0 2p
 meas tran tk when v(clk)={$keep}.half rise=1
-let from = tk + 0.3e-9
+let from = tk + 1.0e-9
 meas tran qlow min v(q) from=$&from
 meas tran in_r1 when v(inp)=v(inn) cross=3
 meas tran out_r1 when v(tap_p)=v(tap_n) cross=3

@@ -6,27 +6,29 @@ xclear clear_b rearm pd vdd vss sg13g2_nor2_1
 * arm latch, set while ev is low and not cleared
 * A pin still high at re-arm leaves the arm latch clear, so only a later
 * rising edge can fire the channel.
-xan1 arm_b clear_b an vss sg13_lv_nmos w=0.3u l=0.13u
-xan2 an ev_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xan3 an arm vss vss sg13_lv_nmos w=0.3u l=0.13u
-xap1 arm_b clear_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xap2 arm_b ev_b ap vdd sg13_lv_pmos w=0.3u l=0.13u
-xap3 ap arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xan1 arm_b clear_b an vss sg13_lv_nmos w=0.3u l=0.13u $ off the event path, small
+xan2 an ev_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ off the event path, small
+xan3 an arm vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+xap1 arm_b clear_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear, not timed
+xap2 arm_b ev_b ap vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
+xap3 ap arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
 xai arm arm_b vdd vss sg13g2_inv_1
 
 * event latch, set by ev while armed
 * ev sits at the top of the stack, nearest out_b, because it arrives last
 * and the nodes below it are already discharged.
-xen1 out_b ev ey vss sg13_lv_nmos w=1.2u l=0.13u
-xen2 ey arm ex vss sg13_lv_nmos w=1.2u l=0.13u
-xen3 out_b fire ex vss sg13_lv_nmos w=0.3u l=0.13u
-xen4 ex clear_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-xep1 out_b clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xep2 out_b fire ez vdd sg13_lv_pmos w=0.5u l=0.13u
-xep3 ez ev vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xep4 ez arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xen1 out_b ev ey vss sg13_lv_nmos w=1.2u l=0.13u $ event path, wide for a three-high stack
+xen2 ey arm ex vss sg13_lv_nmos w=1.2u l=0.13u $ as xen1
+xen3 out_b fire ex vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+xen4 ex clear_b vss vss sg13_lv_nmos w=1.2u l=0.13u $ as xen1
+xep1 out_b clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ clear path, 0.5 ns to row_clk low at ss
+xep2 out_b fire ez vdd sg13_lv_pmos w=0.5u l=0.13u $ keeper
+xep3 ez ev vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeper
+xep4 ez arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeper
 
 * row clock and flag drivers
+* inv_8 drives the 32 latch clocks and the spine with 0.6 ps of skew, and the
+* flag taps the same node as the row clock driver so the two move together.
 xd1 fire out_b vdd vss sg13g2_inv_1
 xd2 fire_b fire vdd vss sg13g2_inv_2
 xd3 row_clk fire_b vdd vss sg13g2_inv_8
