@@ -1,18 +1,21 @@
-* provisional first cut, sizes to be set by the line bench
 .subckt puftick_element in_p in_n out_p out_n vbp vbn vdd vss
 * starved inverter, in_n to out_p
-xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp1 out_p in_n sp1 vdd sg13_lv_pmos w=1u l=0.13u
-xn1 out_p in_n sn1 vss sg13_lv_nmos w=0.5u l=0.13u
-xsn1 sn1 vbn vss vss sg13_lv_nmos w=1u l=0.13u
+xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; wide so ss at vdd - 0.25 V stays near 64 ps
+xp1 out_p in_n sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; shared drain halves the tap's junction load
+xn1 out_p in_n sn1 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ; sets the next tap's load, 13 uA at 400 MHz
+xsn1 sn1 vbn vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; 1.3 um2 keeps mismatch near 1.2 ps
+
 * starved inverter, in_p to out_n
-xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp2 out_n in_p sp2 vdd sg13_lv_pmos w=1u l=0.13u
-xn2 out_n in_p sn2 vss sg13_lv_nmos w=0.5u l=0.13u
-xsn2 sn2 vbn vss vss sg13_lv_nmos w=1u l=0.13u
+xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xp2 out_n in_p sp2 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xn2 out_n in_p sn2 vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+xsn2 sn2 vbn vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+
 * cross-coupled pair
-xcp1 out_p out_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xcn1 out_p out_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcp2 out_n out_p vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xcn2 out_n out_p vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Each keeper draws from the other inverter's starved source. Fed from the rails, it
+* outruns the starving current below about 0.45 V and the element stops switching.
+xcp1 out_p out_n sp2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xcn1 out_p out_n sn2 vss sg13_lv_nmos w=0.15u l=0.13u
+xcp2 out_n out_p sp1 vdd sg13_lv_pmos w=0.15u l=0.13u
+xcn2 out_n out_p sn1 vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
