@@ -8,37 +8,55 @@ sop vcs vctrl hold 0 hold_switch
 vhold hold 0 pwl(0 1 0.99n 1 1n 0)
 .model hold_switch sw(vt=0.5 vh=0.01 ron=1 roff=1e12)
 
-* replica for vbp, on the source side so that it stays put during the slope runs
-xrn vbp vcs 0 0 sg13_lv_nmos w=1u l=0.13u
-xrp vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
+* bias on its own supply
+vddb vddb 0 {vdd}
+vpd pd 0 0
+xbias vctrl pd vbn vbp vddb 0 puftick_bias
+
+* gate load of the other starving devices, 72 of each kind with the chain (68 in the array, 4 in the pfd)
+xloadn 0 vbn 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=64
+xloadp vdd vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=64
 
 * element chain for the lock control and the line slope
 vip sip 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 vin sin 0 pulse({vdd} 0 0.2n 100p 100p 1.15n 2.5n)
 rip sip e0p 50
 rin sin e0n 50
-xe1 e0p e0n e1p e1n vbp vcs vdd 0 puftick_element
-xe2 e1p e1n e2p e2n vbp vcs vdd 0 puftick_element
-xe3 e2p e2n e3p e3n vbp vcs vdd 0 puftick_element
-xe4 e3p e3n e4p e4n vbp vcs vdd 0 puftick_element
+xe1 e0p e0n e1p e1n vbp vbn vdd 0 puftick_element
+xe2 e1p e1n e2p e2n vbp vbn vdd 0 puftick_element
+xe3 e2p e2n e3p e3n vbp vbn vdd 0 puftick_element
+xe4 e3p e3n e4p e4n vbp vbn vdd 0 puftick_element
+
+* start and stop latches, precharged, and 3 fF of wire on the two taps around the measured element
+vclock clock_source 0 0
+rclock clock_source clock 50
+xstart2 e2p e2n clock start2 vdd 0 puftick_latch
+xstop2 e2p e2n clock stop2 vdd 0 puftick_latch
+xstart3 e3p e3n clock start3 vdd 0 puftick_latch
+xstop3 e3p e3n clock stop3 vdd 0 puftick_latch
+cwire2p e2p 0 3f
+cwire2n e2n 0 3f
+cwire3p e3p 0 3f
+cwire3n e3n 0 3f
 
 * pump inputs, static levels for the operating points and one pulse for the slope runs
 vup up 0 pulse({upd} {upa} 1.5n 30p 30p 1n 10n)
 vupb upb 0 pulse({vdd-upd} {vdd-upa} 1.5n 30p 30p 1n 10n)
 vdn dn 0 pulse({dnd} {dna} 1.5n 30p 30p 1n 10n)
 vdnb dnb 0 pulse({vdd-dnd} {vdd-dna} 1.5n 30p 30p 1n 10n)
-vpd pd 0 0
 vddc vddc 0 {vdd}
-xcp up upb dn dnb pd vcs vbp vctrl vddc 0 puftick_cp
+xcp up upb dn dnb pd vbn vbp vctrl vddc 0 puftick_cp
 
-* power-down copy, vbp pulled to vss and vctrl preset to vdd as the bias block does
+* power-down copy with both legs steered to the control, which its own bias presets to vdd
 vddq vddq 0 {vdd}
-vpre pre 0 {vdd}
-xcq 0 vddq 0 vddq vddq vddq 0 pre vddq 0 puftick_cp
+vddqb vddqb 0 {vdd}
+xbq vq vddq vbnq vbpq vddqb 0 puftick_bias
+vsense vq vqp 0
+xcq vddq 0 vddq 0 vddq vbnq vbpq vqp vddq 0 puftick_cp
 
 .control
 set num_threads=1
-save v(e2p) v(e3p) v(vctrl) v(vcs) v(xcp.dump)
+save v(e2p) v(e3p) v(vctrl) v(vcs) v(xcp.dump) v(vq)
 let n = 0
 let va = 0
 let vb = 0
@@ -66,18 +84,25 @@ let mis = vector(6)
 let off = vector(6)
 let iav = vector(6)
 let isup = vector(6)
+let ibias = 0
+let cloop = 0
 
-* control for a 78.125 ps element, false position on the inverse delay
+* control for a 78.125 ps element, secant steps on the inverse delay
+* Both starting points keep the chain switching at every corner, and the inverse delay is close to linear
+* there, so the steps stay near the lock. A search started at 0.5 V stalled the chain at ss_cold.
 let n = 0
 while n lt 8
   if n = 0
-    let vnext = 0.7
+    let vnext = 0.76
   end
   if n = 1
-    let vnext = vtop - 0.25
+    let vnext = 0.66
   end
   if n gt 1
-    let vnext = vb - gb*(vb - va)/(gb - ga)
+    let vnext = vb
+    if abs(gb - ga) gt 1e6
+      let vnext = vb - gb*(vb - va)/(gb - ga)
+    end
   end
   set vcs = "$&vnext"
   alterparam vc = $vcs
@@ -89,31 +114,11 @@ while n lt 8
   meas tran tf trig v(e2p) val=$&half fall=1 targ v(e3p) val=$&half fall=1
   let dnew = (tr+tf)/2
   let gnew = 1/dnew - 1/78.125e-12
-  if n = 0
-    let va = vnext
-    let ga = gnew
-  end
-  if n = 1
-    let vb = vnext
-    let gb = gnew
-    let db = dnew
-    if gb lt 0
-      let n = 100
-    end
-  end
-  if n gt 1
-    if n lt 100
-      if gnew*gb lt 0
-        let va = vb
-        let ga = gb
-      else
-        let ga = ga/2
-      end
-      let vb = vnext
-      let gb = gnew
-      let db = dnew
-    end
-  end
+  let va = vb
+  let ga = gb
+  let vb = vnext
+  let gb = gnew
+  let db = dnew
   let n = n + 1
 end
 let vlock = vb
@@ -140,7 +145,7 @@ meas tran tf trig v(e2p) val=$&half fall=1 targ v(e3p) val=$&half fall=1
 let dhi = (tr+tf)/2
 let kline = 32*(dlo - dhi)/0.04
 
-* pump slope on the loop filter alone, up then dn, 1 ns each
+* pump slope on the loop filter and the gate load, up then dn, 1 ns each
 set vcs = "$&vlock"
 alterparam vc = $vcs
 alterparam upa = $&vtop
@@ -179,6 +184,9 @@ while k lt 6
   op
   let off[k] = 1000*(v(xcp.dump) - v(vcs))
   let isup[k] = -1e6*i(vddc)
+  if k = 5
+    let ibias = -1e6*i(vddb)
+  end
   alterparam upd = $&vtop
   reset
   op
@@ -198,7 +206,8 @@ alterparam dnd = 0
 reset
 op
 let ipd = -i(vddq)*1e9
-let ipre = -i(vpre)*1e9
+let ipre = i(vsense)*1e9
+let vpre = v(vq)
 
 let worst_mis = 0
 let worst_off = 0
@@ -229,12 +238,17 @@ let offlock = off[5]
 let ilock = iav[5]
 let itop = iav[4]
 let isuplock = isup[5]
+let itotal = isuplock + ibias
+let cloop = 1e12*(ilock*1e-6)/((sup + sdn)/2)
 echo "cp_vctrl_lock_v = $&vlock"
 echo "cp_element_ps = $&dl"
 echo "cp_kline_ns_per_v = $&kl"
 echo "cp_icp_lock_ua = $&ilock"
 echo "cp_icp_top_ua = $&itop"
 echo "cp_supply_lock_ua = $&isuplock"
+echo "cp_bias_supply_lock_ua = $&ibias"
+echo "cp_total_supply_lock_ua = $&itotal"
+echo "cp_loop_cap_pf = $&cloop"
 echo "cp_loop_gain_up = $&gain_up"
 echo "cp_loop_gain_dn = $&gain_dn"
 echo "cp_mismatch_pct_030 = $&mis30"
@@ -253,5 +267,6 @@ echo "dump_offset_mv_lock = $&offlock"
 echo "dump_offset_mv = $&worst_off"
 echo "cp_pd_supply_na = $&ipd"
 echo "cp_pd_vctrl_na = $&ipre"
+echo "cp_pd_vctrl_v = $&vpre"
 .endc
 .end
