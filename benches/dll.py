@@ -44,7 +44,7 @@ def deck(run):
         f".save {saved}",
         ".control",
         "set num_threads=1",
-        f"tran 5p {STOP_TIME * 1e9:.1f}n",
+        f"tran 20p {STOP_TIME * 1e9:.1f}n",
         f"write {run.path('dll.raw')} {saved}",
         ".endc",
         ".end",
