@@ -177,7 +177,7 @@ def main_guard(function):
         sys.exit(1)
 
 
-def macro_deck(run, title, vvp, stimulus, saved, stop, step=5e-12):
+def macro_deck(run, title, vvp, stimulus, saved, stop, step=20e-12):
     """The whole macro from its pins, with the control logic through d_cosim."""
     code = " ".join(f"code{k}" for k in range(10))
     return "\n".join([
