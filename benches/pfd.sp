@@ -1,66 +1,71 @@
 pfd bench
-.param vc={vdd-0.2}
+.param vc=0.7 vf={vdd} vw=0 sk=0
 vdd vdd 0 {vdd}
 
-* control held by a source, replica for vbp
+* control held by a source
 vvc vcs 0 {vc}
 rvc vcs vctrl 1
-xrn vbp vctrl 0 0 sg13_lv_nmos w=1u l=0.13u
-xrp vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* reference and feedback through 50 ohm and one element each
-vrp srp 0 pulse(0 {vdd} 2.95n 100p 100p 1.15n 2.5n)
-vrn srn 0 pulse({vdd} 0 2.95n 100p 100p 1.15n 2.5n)
+* bias kept on from the start so that the elements run at the lock delay from the first edge
+vpdb pdb 0 0
+xbias vctrl pdb vbn vbp vdd 0 puftick_bias
+
+* reference through 50 ohm and three elements
+* The third element sees settled edges and a load close to a line tap's, so it runs near the line's delay.
+* 4 fF on each node before the detector stands for a tap's two latch inputs and its wire, 3 fF on the detector's inputs for the wire from the line's end.
+vrp srp 0 pulse(0 {vdd} 0.95n 100p 100p 1.15n 2.5n)
+vrn srn 0 pulse({vdd} 0 0.95n 100p 100p 1.15n 2.5n)
 rrp srp drp 50
 rrn srn drn 50
-xdr drp drn ref_p ref_n vbp vctrl vdd 0 puftick_element
+xdr1 drp drn r1p r1n vbp vbn vdd 0 puftick_element
+xdr2 r1p r1n r2p r2n vbp vbn vdd 0 puftick_element
+xdr r2p r2n ref_p ref_n vbp vbn vdd 0 puftick_element
+cr1p r1p 0 4f
+cr1n r1n 0 4f
+cr2p r2p 0 4f
+cr2n r2n 0 4f
+crp ref_p 0 3f
+crn ref_n 0 3f
 
-* feedback edges: two cycles 0.8 ns after the reference (start-up hold), then each compared
-* with the next reference edge at 50 to 225 ps late, 50 to 225 ps early, four at zero, +-5 and +-15 ps
-vfp sfp 0 pwl(
-+ 0.0000n 0 3.7500n 0 3.8500n {vdd} 5.0000n {vdd} 5.1000n 0 6.2500n 0 6.3500n {vdd}
-+ 7.5000n {vdd} 7.6000n 0 10.5000n 0 10.6000n {vdd} 11.7500n {vdd} 11.8500n 0 13.0250n 0
-+ 13.1250n {vdd} 14.2750n {vdd} 14.3750n 0 15.5500n 0 15.6500n {vdd} 16.8000n {vdd} 16.9000n 0
-+ 18.0750n 0 18.1750n {vdd} 19.3250n {vdd} 19.4250n 0 20.6000n 0 20.7000n {vdd} 21.8500n {vdd}
-+ 21.9500n 0 23.1250n 0 23.2250n {vdd} 24.3750n {vdd} 24.4750n 0 25.6500n 0 25.7500n {vdd}
-+ 26.9000n {vdd} 27.0000n 0 28.1750n 0 28.2750n {vdd} 29.4250n {vdd} 29.5250n 0 30.4000n 0
-+ 30.5000n {vdd} 31.6500n {vdd} 31.7500n 0 32.8750n 0 32.9750n {vdd} 34.1250n {vdd} 34.2250n 0
-+ 35.3500n 0 35.4500n {vdd} 36.6000n {vdd} 36.7000n 0 37.8250n 0 37.9250n {vdd} 39.0750n {vdd}
-+ 39.1750n 0 40.3000n 0 40.4000n {vdd} 41.5500n {vdd} 41.6500n 0 42.7750n 0 42.8750n {vdd}
-+ 44.0250n {vdd} 44.1250n 0 45.2500n 0 45.3500n {vdd} 46.5000n {vdd} 46.6000n 0 47.7250n 0
-+ 47.8250n {vdd} 48.9750n {vdd} 49.0750n 0 50.4500n 0 50.5500n {vdd} 51.7000n {vdd} 51.8000n 0
-+ 52.9500n 0 53.0500n {vdd} 54.2000n {vdd} 54.3000n 0 55.4500n 0 55.5500n {vdd} 56.7000n {vdd}
-+ 56.8000n 0 57.9500n 0 58.0500n {vdd} 59.2000n {vdd} 59.3000n 0 60.4550n 0 60.5550n {vdd}
-+ 61.7050n {vdd} 61.8050n 0 62.9450n 0 63.0450n {vdd} 64.1950n {vdd} 64.2950n 0 65.4650n 0
-+ 65.5650n {vdd} 66.7150n {vdd} 66.8150n 0 67.9350n 0 68.0350n {vdd} 69.1850n {vdd} 69.2850n 0)
-vfn sfn 0 pwl(
-+ 0.0000n {vdd} 3.7500n {vdd} 3.8500n 0 5.0000n 0 5.1000n {vdd} 6.2500n {vdd} 6.3500n 0
-+ 7.5000n 0 7.6000n {vdd} 10.5000n {vdd} 10.6000n 0 11.7500n 0 11.8500n {vdd} 13.0250n {vdd}
-+ 13.1250n 0 14.2750n 0 14.3750n {vdd} 15.5500n {vdd} 15.6500n 0 16.8000n 0 16.9000n {vdd}
-+ 18.0750n {vdd} 18.1750n 0 19.3250n 0 19.4250n {vdd} 20.6000n {vdd} 20.7000n 0 21.8500n 0
-+ 21.9500n {vdd} 23.1250n {vdd} 23.2250n 0 24.3750n 0 24.4750n {vdd} 25.6500n {vdd} 25.7500n 0
-+ 26.9000n 0 27.0000n {vdd} 28.1750n {vdd} 28.2750n 0 29.4250n 0 29.5250n {vdd} 30.4000n {vdd}
-+ 30.5000n 0 31.6500n 0 31.7500n {vdd} 32.8750n {vdd} 32.9750n 0 34.1250n 0 34.2250n {vdd}
-+ 35.3500n {vdd} 35.4500n 0 36.6000n 0 36.7000n {vdd} 37.8250n {vdd} 37.9250n 0 39.0750n 0
-+ 39.1750n {vdd} 40.3000n {vdd} 40.4000n 0 41.5500n 0 41.6500n {vdd} 42.7750n {vdd} 42.8750n 0
-+ 44.0250n 0 44.1250n {vdd} 45.2500n {vdd} 45.3500n 0 46.5000n 0 46.6000n {vdd} 47.7250n {vdd}
-+ 47.8250n 0 48.9750n 0 49.0750n {vdd} 50.4500n {vdd} 50.5500n 0 51.7000n 0 51.8000n {vdd}
-+ 52.9500n {vdd} 53.0500n 0 54.2000n 0 54.3000n {vdd} 55.4500n {vdd} 55.5500n 0 56.7000n 0
-+ 56.8000n {vdd} 57.9500n {vdd} 58.0500n 0 59.2000n 0 59.3000n {vdd} 60.4550n {vdd} 60.5550n 0
-+ 61.7050n 0 61.8050n {vdd} 62.9450n {vdd} 63.0450n 0 64.1950n 0 64.2950n {vdd} 65.4650n {vdd}
-+ 65.5650n 0 66.7150n 0 66.8150n {vdd} 67.9350n {vdd} 68.0350n 0 69.1850n 0 69.2850n {vdd})
+* feedback through 50 ohm and three elements, from two sources in series
+* The pattern (amplitude vf) has two cycles 0.8 ns after the reference for the start-up hold, one cycle left out,
+* four at zero skew, then +5, -5, +15 and -15 ps. The pulse (amplitude vw) repeats at a fixed skew sk for the window.
+vfp sfp fpw pwl(
++ 0.0000n 0 1.7500n 0 1.8500n {vf} 3.0000n {vf} 3.1000n 0 4.2500n 0 4.3500n {vf}
++ 5.5000n {vf} 5.6000n 0 8.4500n 0 8.5500n {vf} 9.7000n {vf} 9.8000n 0 10.9500n 0
++ 11.0500n {vf} 12.2000n {vf} 12.3000n 0 13.4500n 0 13.5500n {vf} 14.7000n {vf} 14.8000n 0
++ 15.9500n 0 16.0500n {vf} 17.2000n {vf} 17.3000n 0 18.4550n 0 18.5550n {vf} 19.7050n {vf}
++ 19.8050n 0 20.9450n 0 21.0450n {vf} 22.1950n {vf} 22.2950n 0 23.4650n 0 23.5650n {vf}
++ 24.7150n {vf} 24.8150n 0 25.9350n 0 26.0350n {vf} 27.1850n {vf} 27.2850n 0)
+vfq fpw 0 pulse(0 {vw} {0.95n+sk} 100p 100p 1.15n 2.5n)
+vfn sfn fnw pwl(
++ 0.0000n {vf} 1.7500n {vf} 1.8500n 0 3.0000n 0 3.1000n {vf} 4.2500n {vf} 4.3500n 0
++ 5.5000n 0 5.6000n {vf} 8.4500n {vf} 8.5500n 0 9.7000n 0 9.8000n {vf} 10.9500n {vf}
++ 11.0500n 0 12.2000n 0 12.3000n {vf} 13.4500n {vf} 13.5500n 0 14.7000n 0 14.8000n {vf}
++ 15.9500n {vf} 16.0500n 0 17.2000n 0 17.3000n {vf} 18.4550n {vf} 18.5550n 0 19.7050n 0
++ 19.8050n {vf} 20.9450n {vf} 21.0450n 0 22.1950n 0 22.2950n {vf} 23.4650n {vf} 23.5650n 0
++ 24.7150n 0 24.8150n {vf} 25.9350n {vf} 26.0350n 0 27.1850n 0 27.2850n {vf})
+vfm fnw 0 pulse({vw} 0 {0.95n+sk} 100p 100p 1.15n 2.5n)
 rfp sfp dfp 50
 rfn sfn dfn 50
-xdf dfp dfn fb_p fb_n vbp vctrl vdd 0 puftick_element
+xdf1 dfp dfn f1p f1n vbp vbn vdd 0 puftick_element
+xdf2 f1p f1n f2p f2n vbp vbn vdd 0 puftick_element
+xdf f2p f2n fb_p fb_n vbp vbn vdd 0 puftick_element
+cf1p f1p 0 4f
+cf1n f1n 0 4f
+cf2p f2p 0 4f
+cf2n f2n 0 4f
+cfp fb_p 0 3f
+cfn fb_n 0 3f
 
-* power-down released at 2 ns
-vpd spd 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0)
+* power-down released at 0.5 ns
+vpd spd 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0)
 rpd spd pd 50
 
 * detector on its own supply for the power-down current
 vddp vddp 0 {vdd}
-xpfd ref_p ref_n fb_p fb_n pd up upb dn dnb lock_a lock_b vbp vctrl vddp 0 puftick_pfd
-xcp up upb dn dnb pd vctrl vbp vctrl vdd 0 puftick_cp
+xpfd ref_p ref_n fb_p fb_n pd up upb dn dnb lock_a lock_b vbp vbn vddp 0 puftick_pfd
+xcp up upb dn dnb pd vbn vbp vctrl vdd 0 puftick_cp
 
 * pump inputs, 1 fF wire each between adjacent blocks
 cup up 0 1f
@@ -76,7 +81,7 @@ clb lock_b 0 2f
 
 .control
 set num_threads=1
-save v(ref_p) v(xpfd.sa_p) v(up) v(upb) v(dn) v(lock_a) v(lock_b) i(vvc)
+save v(r2p) v(ref_p) v(fb_p) v(xpfd.sa_p) v(up) v(upb) v(dn) v(dnb) v(lock_a) v(lock_b) i(vddp)
 
 let n = 0
 let va = 0
@@ -84,70 +89,149 @@ let vb = 0
 let ga = 0
 let gb = 0
 let db = 0
+let sampler = 0
 let vnext = 0
 let vtop = 1.2
+let half = 0.6
 let vlock = 0
 let elem = 0
-* control for a 78.125 ps element, false position on the inverse delay
-let n = 0
-while n lt 8
+let lo = 0
+let hi = 0
+let mid = 0
+let side = 0
+let inside = 0
+let zero_in = 1
+let late = 0
+let early = 0
+let sampler_ps = 0
+let edge = vector(2)
+
+* control for a 78.125 ps element, secant steps on the inverse delay of the third reference element
+* Both starting points keep the elements switching at every corner, as in the cp bench. The inverse delay
+* flattens at high control, so a step is held within 60 mV to keep the elements from stalling.
+alterparam vf = 0
+alterparam vw = 0
+while n lt 7
   if n = 0
-    let vnext = 0.7
+    let vnext = 0.76
   end
   if n = 1
-    let vnext = vtop - 0.25
+    let vnext = 0.66
   end
   if n gt 1
-    let vnext = vb - gb*(vb - va)/(gb - ga)
+    let vnext = vb
+    if abs(gb - ga) gt 1e6
+      let vnext = vb - gb*(vb - va)/(gb - ga)
+    end
+    if vnext lt vb - 0.06
+      let vnext = vb - 0.06
+    end
+    if vnext gt vb + 0.06
+      let vnext = vb + 0.06
+    end
   end
   set vcs = "$&vnext"
   alterparam vc = $vcs
   reset
-  tran 20p 5.5n
+  tran 20p 2.8n
   let vtop = v(vdd)[0]
   let half = vtop/2
-  meas tran tr trig v(ref_p) val=$&half rise=1 targ v(xpfd.sa_p) val=$&half rise=1
-  meas tran tf trig v(ref_p) val=$&half fall=1 targ v(xpfd.sa_p) val=$&half fall=1
+  meas tran tr trig v(r2p) val=$&half rise=1 targ v(ref_p) val=$&half rise=1
+  meas tran tf trig v(r2p) val=$&half fall=1 targ v(ref_p) val=$&half fall=1
+  meas tran sr trig v(ref_p) val=$&half rise=1 targ v(xpfd.sa_p) val=$&half rise=1
+  meas tran sf trig v(ref_p) val=$&half fall=1 targ v(xpfd.sa_p) val=$&half fall=1
   let dnew = (tr+tf)/2
+  let sampler = (sr+sf)/2
   let gnew = 1/dnew - 1/78.125e-12
-  if n = 0
-    let va = vnext
-    let ga = gnew
-  end
-  if n = 1
-    let vb = vnext
-    let gb = gnew
-    let db = dnew
-    if gb lt 0
-      let n = 100
-    end
-  end
-  if n gt 1
-    if n lt 100
-      if gnew*gb lt 0
-        let va = vb
-        let ga = gb
-      else
-        let ga = ga/2
-      end
-      let vb = vnext
-      let gb = gnew
-      let db = dnew
-    end
-  end
+  let va = vb
+  let ga = gb
+  let vb = vnext
+  let gb = gnew
+  let db = dnew
   let n = n + 1
 end
 let vlock = vb
 let elem = db*1e12
+let sampler_ps = sampler*1e12
 set vcs = "$&vlock"
 alterparam vc = $vcs
+
+* lock window, bisection on each side between zero and 400 ps
+* A skew is in window when both lock outputs are high after the first period.
+alterparam vf = 0
+alterparam vw = $&vtop
+let side = 0
+while side lt 2
+  let lo = 0
+  let hi = 400
+  let n = 0
+  if side = 1
+    let n = 1
+    if zero_in = 0
+      let n = 100
+    end
+  end
+  while n lt 8
+    if n = 0
+      let mid = 0
+    end
+    if n = 1
+      let mid = 400
+    end
+    if n gt 1
+      let mid = (lo + hi)/2
+    end
+    let sk = mid*1e-12
+    if side = 1
+      let sk = -mid*1e-12
+    end
+    set skv = "$&sk"
+    alterparam sk = $skv
+    reset
+    tran 20p 3.65n
+    meas tran wa find v(lock_a) at=3.6n
+    meas tran wb find v(lock_b) at=3.6n
+    let inside = (wa gt half) & (wb gt half)
+    if n = 0
+      if inside = 0
+        let zero_in = 0
+        let n = 100
+      end
+    end
+    if n = 1
+      if inside = 1
+        let lo = 400
+        let n = 100
+      end
+    end
+    if n gt 1
+      if n lt 100
+        if inside = 1
+          let lo = mid
+        else
+          let hi = mid
+        end
+      end
+    end
+    let n = n + 1
+  end
+  let edge[side] = lo
+  let side = side + 1
+end
+let late = edge[0]
+let early = edge[1]
+
+* start-up hold and pulse widths on the pattern
+alterparam vf = $&vtop
+alterparam vw = 0
+alterparam sk = 0
 reset
-tran 20p 70.80n
+tran 20p 28n
 let vdv = v(vdd)[0]
 let half = vdv/2
 
 * power-down current of the detector before release
-meas tran ipd avg i(vddp) from=1.0n to=1.9n
+meas tran ipd avg i(vddp) from=0.1n to=0.4n
 let ipdn = -ipd*1e9
 
 * start-up hold: the first pulse after release must be dn
@@ -158,128 +242,46 @@ let dnw = tdn1f - tdn1
 let hold_ok = (tdn1 lt tup1) & (dnw gt 1e-9)
 let tdn1ns = tdn1*1e9
 
-* net pump charge per cycle around zero skew
-meas tran q0 integ i(vvc) from=57.400n to=59.900n
-meas tran qp5 integ i(vvc) from=59.900n to=62.400n
-meas tran qm5 integ i(vvc) from=62.400n to=64.900n
-meas tran qp15 integ i(vvc) from=64.900n to=67.400n
-meas tran qm15 integ i(vvc) from=67.400n to=69.900n
-let gain = (qp15 - qm15)/30e-12
-let small = (qp5 - qm5)/10e-12
-let ratio = small/gain
-let dz = 10*(1 - ratio)
-if dz lt 0
-  let dz = 0
-end
-let offset = -q0/gain*1e12
+* pulse widths and edges at zero skew
+meas tran wupb trig v(upb) val=$&half fall=1 td=15.5n targ v(upb) val=$&half rise=1 td=15.5n
+meas tran wup trig v(up) val=$&half rise=1 td=15.5n targ v(up) val=$&half fall=1 td=15.5n
+meas tran wdn trig v(dn) val=$&half rise=1 td=15.5n targ v(dn) val=$&half fall=1 td=15.5n
+meas tran wdnb trig v(dnb) val=$&half fall=1 td=15.5n targ v(dnb) val=$&half rise=1 td=15.5n
+meas tran sup trig v(ref_p) val=$&half rise=1 td=15.5n targ v(up) val=$&half rise=1 td=15.5n
+meas tran sdn trig v(fb_p) val=$&half rise=1 td=15.5n targ v(dn) val=$&half rise=1 td=15.5n
+meas tran upmax max v(up) from=15.5n to=17.5n
+meas tran dnmax max v(dn) from=15.5n to=17.5n
+meas tran upbmin min v(upb) from=15.5n to=17.5n
+meas tran dnbmin min v(dnb) from=15.5n to=17.5n
 
-* overlap of up and dn at zero skew
-meas tran ow trig v(upb) val=$&half fall=22 targ v(upb) val=$&half rise=22
-meas tran dw trig v(dn) val=$&half rise=22 targ v(dn) val=$&half fall=22
-
-* lock window edges, both samplers in window after each skewed cycle
-meas tran la0 find v(lock_a) at=12.500n
-meas tran ma0 find v(lock_b) at=12.500n
-meas tran la1 find v(lock_a) at=15.000n
-meas tran ma1 find v(lock_b) at=15.000n
-meas tran la2 find v(lock_a) at=17.500n
-meas tran ma2 find v(lock_b) at=17.500n
-meas tran la3 find v(lock_a) at=20.000n
-meas tran ma3 find v(lock_b) at=20.000n
-meas tran la4 find v(lock_a) at=22.500n
-meas tran ma4 find v(lock_b) at=22.500n
-meas tran la5 find v(lock_a) at=25.000n
-meas tran ma5 find v(lock_b) at=25.000n
-meas tran la6 find v(lock_a) at=27.500n
-meas tran ma6 find v(lock_b) at=27.500n
-meas tran la7 find v(lock_a) at=30.000n
-meas tran ma7 find v(lock_b) at=30.000n
-meas tran lb0 find v(lock_b) at=32.500n
-meas tran mb0 find v(lock_a) at=32.500n
-meas tran lb1 find v(lock_b) at=35.000n
-meas tran mb1 find v(lock_a) at=35.000n
-meas tran lb2 find v(lock_b) at=37.500n
-meas tran mb2 find v(lock_a) at=37.500n
-meas tran lb3 find v(lock_b) at=40.000n
-meas tran mb3 find v(lock_a) at=40.000n
-meas tran lb4 find v(lock_b) at=42.500n
-meas tran mb4 find v(lock_a) at=42.500n
-meas tran lb5 find v(lock_b) at=45.000n
-meas tran mb5 find v(lock_a) at=45.000n
-meas tran lb6 find v(lock_b) at=47.500n
-meas tran mb6 find v(lock_a) at=47.500n
-meas tran lb7 find v(lock_b) at=50.000n
-meas tran mb7 find v(lock_a) at=50.000n
-let vth = vdv/2
-let late = 0
-let early = 0
-if la0 gt vth & ma0 gt vth
-  let late = 62.5
-end
-if la1 gt vth & ma1 gt vth
-  let late = 87.5
-end
-if la2 gt vth & ma2 gt vth
-  let late = 112.5
-end
-if la3 gt vth & ma3 gt vth
-  let late = 137.5
-end
-if la4 gt vth & ma4 gt vth
-  let late = 162.5
-end
-if la5 gt vth & ma5 gt vth
-  let late = 187.5
-end
-if la6 gt vth & ma6 gt vth
-  let late = 212.5
-end
-if la7 gt vth & ma7 gt vth
-  let late = 237.5
-end
-if lb0 gt vth & mb0 gt vth
-  let early = 62.5
-end
-if lb1 gt vth & mb1 gt vth
-  let early = 87.5
-end
-if lb2 gt vth & mb2 gt vth
-  let early = 112.5
-end
-if lb3 gt vth & mb3 gt vth
-  let early = 137.5
-end
-if lb4 gt vth & mb4 gt vth
-  let early = 162.5
-end
-if lb5 gt vth & mb5 gt vth
-  let early = 187.5
-end
-if lb6 gt vth & mb6 gt vth
-  let early = 212.5
-end
-if lb7 gt vth & mb7 gt vth
-  let early = 237.5
-end
-
-* lock levels over the in-window cycles
-meas tran amin min v(lock_a) from=60.00n to=70.00n
-meas tran bmin min v(lock_b) from=60.00n to=70.00n
+* lock levels over the zero and small skew cycles
+meas tran amin min v(lock_a) from=10.5n to=28n
+meas tran bmin min v(lock_b) from=10.5n to=28n
 let hold_pct = 100*((amin gt 0.8*vdv) & (bmin gt 0.8*vdv))
 
-let icp = gain*1e6
-let ovl = ow*1e12
-let dnl = dw*1e12
+let up_w = wup*1e12
+let upb_w = wupb*1e12
+let dn_w = wdn*1e12
+let dnb_w = wdnb*1e12
+let width_mismatch = 0.5*(up_w + upb_w - dn_w - dnb_w)
+let up_delay = sup*1e12
+let dn_delay = sdn*1e12
 echo "pfd_vctrl_v = $&vlock"
 echo "pfd_element_ps = $&elem"
+echo "pfd_sampler_element_ps = $&sampler_ps"
 echo "pfd_hold_ok = $&hold_ok"
 echo "pfd_first_dn_ns = $&tdn1ns"
-echo "pfd_icp_ua = $&icp"
-echo "pfd_dead_zone_ps = $&dz"
-echo "pfd_small_gain_ratio = $&ratio"
-echo "pfd_cp_offset_ps = $&offset"
-echo "pfd_up_width_ps = $&ovl"
-echo "pfd_dn_width_ps = $&dnl"
+echo "pfd_up_width_ps = $&up_w"
+echo "pfd_upb_width_ps = $&upb_w"
+echo "pfd_dn_width_ps = $&dn_w"
+echo "pfd_dnb_width_ps = $&dnb_w"
+echo "pfd_width_mismatch_ps = $&width_mismatch"
+echo "pfd_up_delay_ps = $&up_delay"
+echo "pfd_dn_delay_ps = $&dn_delay"
+echo "pfd_up_peak_v = $&upmax"
+echo "pfd_dn_peak_v = $&dnmax"
+echo "pfd_upb_dip_v = $&upbmin"
+echo "pfd_dnb_dip_v = $&dnbmin"
 echo "lock_window_early_ps = $&early"
 echo "lock_window_late_ps = $&late"
 echo "lock_hold_pct = $&hold_pct"

@@ -10,9 +10,9 @@ xrnd rb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 xrp3 rq_n rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xrn4 rq_n ref_p rs3 vss sg13_lv_nmos w=0.6u l=0.13u
 xrn5 rs3 rb vss vss sg13_lv_nmos w=0.6u l=0.13u
-* 2.5:1 for equal rise and fall
-xrqp up_i rq_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xrqn up_i rq_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+* 2.4:1 for equal rise and fall, sized for the pump drive behind it
+xrqp up_i rq_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xrqn up_i rq_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * feedback flip-flop, a copy of the reference one
 xfpc fb1 fb_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -22,8 +22,9 @@ xfnd fbb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 xfp3 fq_n fbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xfn4 fq_n fb_p fs3 vss sg13_lv_nmos w=0.6u l=0.13u
 xfn5 fs3 fbb vss vss sg13_lv_nmos w=0.6u l=0.13u
-xfqp fq fq_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xfqn fq fq_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+* as the reference side, so both first stages carry the same load
+xfqp fq fq_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xfqn fq fq_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reset when both are set, taken from the first stage to keep the overlap short
 * 1.2u series pull-up, 135 ps overlap at tt
@@ -34,18 +35,17 @@ xrsn2 reset fq_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * pump drive
 * the pass gates stand in for one inverter delay so that each leg's two switches change together
-xupp upb up_i vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xupn upb up_i vss vss sg13_lv_nmos w=0.3u l=0.13u
-* min pass gates, slowest available to match the inverter
-xutn up_i vdd up vss sg13_lv_nmos w=0.15u l=0.13u
-xutp up_i vss up vdd sg13_lv_pmos w=0.3u l=0.13u
-xdbp dnb_i fq vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xdbn dnb_i fq vss vss sg13_lv_nmos w=0.3u l=0.13u
-* 0.5u pull-up, dn width within 3 ps of upb at tt
-xdnp dn dnb_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xdnn dn dnb_i vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdtn dnb_i vdd dnb vss sg13_lv_nmos w=0.15u l=0.13u
-xdtp dnb_i vss dnb vdd sg13_lv_pmos w=0.3u l=0.13u
+* about 7 fF on up and upb and 9 fF on dn and dnb, the pump's steering gates and their wire
+xupp upb up_i vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xupn upb up_i vss vss sg13_lv_nmos w=0.6u l=0.13u
+xutn up_i vdd up vss sg13_lv_nmos w=0.6u l=0.13u
+xutp up_i vss up vdd sg13_lv_pmos w=1.2u l=0.13u
+xdbp dnb_i fq vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdbn dnb_i fq vss vss sg13_lv_nmos w=1u l=0.13u
+xdnp dn dnb_i vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdnn dn dnb_i vss vss sg13_lv_nmos w=1.1u l=0.13u
+xdtn dnb_i vdd dnb vss sg13_lv_nmos w=0.5u l=0.13u
+xdtp dnb_i vss dnb vdd sg13_lv_pmos w=1u l=0.13u
 
 * start-up hold, set by pd and cleared by the first feedback edge
 * weak long pull-ups so that the 0.6u set and clear devices flip the pair
