@@ -14,12 +14,17 @@ STOP_TIME = 130e-9
 LOCK_LIMIT = 23e-12
 
 
+def tap_node(k, side):
+    # the last tap is a port of the array, so it carries the core's net name
+    return f"xcore.tap{k}_{side}" if k == TAPS - 1 else f"xcore.xarray.tap{k}_{side}"
+
+
 def deck(run):
     vdd = run.vdd
     start = " ".join(f"therm_start{k}" for k in range(TAPS))
     stop = " ".join(f"therm_stop{k}" for k in range(TAPS))
-    taps = " ".join(f"v(xcore.xarray.tap{k}_p) v(xcore.xarray.tap{k}_n)" for k in range(TAPS))
-    saved = (f"v(xcore.ref_p) v(xcore.ref_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
+    taps = " ".join(f"v({tap_node(k, 'p')}) v({tap_node(k, 'n')})" for k in range(TAPS))
+    saved = (f"v(xcore.line_p) v(xcore.line_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
              "v(xcore.row_start) v(xcore.row_stop) v(lock_a) v(lock_b)")
     return "\n".join([
         "* puftick dll bench",
@@ -63,8 +68,8 @@ def main():
     def edges(positive, negative):
         return measure.crossings(time, measure.difference(wave[positive], wave[negative]), band=band, after=RELEASE)
 
-    line_in = edges("v(xcore.ref_p)", "v(xcore.ref_n)")
-    taps = [edges(f"v(xcore.xarray.tap{k}_p)", f"v(xcore.xarray.tap{k}_n)") for k in range(TAPS)]
+    line_in = edges("v(xcore.line_p)", "v(xcore.line_n)")
+    taps = [edges(f"v({tap_node(k, 'p')})", f"v({tap_node(k, 'n')})") for k in range(TAPS)]
     line_out = taps[-1]
     errors = measure.phase_errors(line_in, line_out, PERIOD)
     pairs = [(line_in[n], errors[n]) for n in range(len(errors)) if line_in[n] < MEASURE_END - PERIOD]
@@ -81,8 +86,10 @@ def main():
     except measure.MeasureError as error:
         failed.append(f"lock_ns: {error}")
 
+    # small-signal gain, on the approach to the settled error
+    settled = measure.mean([e for _, e in measured])
     try:
-        figure("loop_gain", measure.loop_gain([e for _, e in pairs], 30e-12, 600e-12))
+        figure("loop_gain", measure.loop_gain([e - settled for _, e in pairs], 5e-12, 200e-12))
     except measure.MeasureError as error:
         failed.append(f"loop_gain: {error}")
 

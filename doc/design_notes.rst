@@ -14,3 +14,76 @@ words), each listed most significant bit first.
 An adc_bridge with in_low below in_high hands an unknown level to the logic while an input crosses the
 band, and Verilog counts both the 0 to x and the x to 1 steps as rising edges, so one reference edge
 clocked the counters twice. The bridge now has a single threshold at half the supply.
+
+Element
+-------
+
+The first-cut element gave 176 to 185 ps at the fastest control at the slow corners, because the load
+dominated. Wide starving devices (four fingers) with small two-finger main devices brought it to about
+64 ps.
+
+With the cross-coupled inverters fed from the rails, they overpowered the starving current below about
+0.45 V of control at every corner, and the element stopped switching. Each keeper now draws from the
+other inverter's starved source nodes, so the element switches at any control voltage. The interpolator
+of "A 32 x 128 SPAD-257 TDC Receiver IC for Pulsed TOF Solid-State 3-D Imaging" (section II.B) feeds its
+cross-coupled inverters from the rails, and this is the one departure from it.
+
+Bias
+----
+
+A replica at one quarter of the element's starving devices drew 29 uA at lock at tt. It is now one
+eighth (15 uA).
+
+Latch
+-----
+
+The first-cut latch, with its cross-coupled NMOS sources on the clocked tail beside the input pair,
+overwrote its decision when the tap reversed while the row was held, and a single clocked tail changed
+the tap load by 2.3% between precharged and held states (R6 allows 0.8%). The input pair now has its
+sources on vss, with the clock switches above it, so an input device sees the same potentials in both
+states.
+
+Because the taps swing rail to rail, the losing side never discharges and the two sides never fall
+together, so a decision near the flip point resolves slowly (0.6 to 0.7 ns at 2 ps from it). The logic
+reads the thermometer at least two clock cycles after the event, so this is kept. A 13-device variant
+with an always-on NMOS between the pair's drains decides in 243 ps but breaks the 12-device limit.
+
+The output inverter loads one side of the latch only, which separates the flip points for rising and
+falling taps by 48 to 122 ps. Only the rising front is encoded, so this moves every code edge alike.
+
+Clock input
+-----------
+
+The pass gate of the single-to-differential driver first had its gate and source swapped, which left
+ref_p near mid-rail with 424 ps of delay. The first output inverters (0.6/0.9 um) gave 330 ps edges,
+and a P/N ratio of 2.3 gave 18 ps of crossing skew. The drivers are now 1.3/3 um, and the crossings
+agree within 0.6 to 4.6 ps.
+
+Phase detector
+--------------
+
+A pulsed transparent hold stage in the lock samplers, about 50 ps open, never switched its output. It
+was replaced by a register clocked on the falling edge of ref_n or fb_n.
+
+Taking the PFD reset from the third stage gave 230 ps of up and dn overlap. Taking it from the first
+stage with stronger pull-ups cut it to 130 ps at tt.
+
+Each dump switch opened one inverter delay before its control switch, and in that gap the UP source left
+saturation, costing about 18 ps of offset. Pass gates matching one inverter delay now drive the other
+switch of each leg.
+
+Charge pump
+-----------
+
+The first pump mirrored 0.1 of a starving current taken from the provisional element. With the final
+element, Icp at lock fell to 0.6 uA at ss_cold and the loop gain to 0.015; the dll bench at tt had not
+locked after 120 ns. The pump now takes its reference from a small PMOS on vbp at a high drain voltage,
+which tracks the line's gain better than the replica current itself (which varies 1.4 times while the
+line's gain varies 2.4 times), and gives a loop gain of 0.23 to 0.40 in the cp bench.
+
+The NMOS that feeds the PMOS mirror ran in weak inversion at 0.85 V of drain against its diode's 0.37 V,
+so UP was 9 to 17% above DN at ff_cold. A long (8 um) NMOS mirror brought the mismatch to within 4.5%.
+
+An exact copy of the starving NMOS as the dump diode sat 40 to 110 mV below vctrl, because the replica
+NMOS runs at a drain voltage of vbp and the diode at vctrl. A plain diode-connected copy fed from vbp
+spreads the offset over 23 mV across corners, and 18 mV remain at ff_cold at lock.
