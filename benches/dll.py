@@ -15,8 +15,7 @@ LOCK_LIMIT = 23e-12
 
 
 def tap_node(k, side):
-    # the last tap is a port of the array, so it carries the core's net name
-    return f"xcore.tap{k}_{side}" if k == TAPS - 1 else f"xcore.xarray.tap{k}_{side}"
+    return f"xcore.xarray.tap{k}_{side}"
 
 
 def deck(run):
@@ -24,7 +23,7 @@ def deck(run):
     start = " ".join(f"therm_start{k}" for k in range(TAPS))
     stop = " ".join(f"therm_stop{k}" for k in range(TAPS))
     taps = " ".join(f"v({tap_node(k, 'p')}) v({tap_node(k, 'n')})" for k in range(TAPS))
-    saved = (f"v(xcore.line_p) v(xcore.line_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
+    saved = (f"v(xcore.xarray.line_p) v(xcore.xarray.line_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
              "v(xcore.row_start) v(xcore.row_stop) v(lock_a) v(lock_b)")
     return "\n".join([
         "* puftick dll bench",
@@ -68,7 +67,7 @@ def main():
     def edges(positive, negative):
         return measure.crossings(time, measure.difference(wave[positive], wave[negative]), band=band, after=RELEASE)
 
-    line_in = edges("v(xcore.line_p)", "v(xcore.line_n)")
+    line_in = edges("v(xcore.xarray.line_p)", "v(xcore.xarray.line_n)")
     taps = [edges(f"v({tap_node(k, 'p')})", f"v({tap_node(k, 'n')})") for k in range(TAPS)]
     line_out = taps[-1]
     errors = measure.phase_errors(line_in, line_out, PERIOD)

@@ -47,7 +47,7 @@ def deck(run, vvp):
     vdd = run.vdd
     starts, stops, _ = schedule()
     saved = (f"v(ready) v(valid) v(over) {' '.join(f'v(code{k})' for k in range(10))} "
-             "v(xtdc.xcore.line_p) v(xtdc.xcore.line_n) v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) "
+             "v(xtdc.xcore.xarray.line_p) v(xtdc.xcore.xarray.line_n) v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) "
              "v(xtdc.clk_logic) v(xtdc.flag_start) v(xtdc.flag_stop) v(xtdc.xcore.vctrl)")
     stimulus = [
         f"vsupply supply 0 pwl(0 {vdd} {STEP_TIME * 1e9:.3f}n {vdd} {STEP_TIME * 1e9 + 1:.3f}n {vdd + STEP})",
@@ -79,7 +79,7 @@ def main():
         errors += len(ready) - 1
 
     # zero of the ideal quantiser: a locked line-input edge less the mean event insertion delay
-    line_in = measure.crossings(time, measure.difference(wave["v(xtdc.xcore.line_p)"], wave["v(xtdc.xcore.line_n)"]),
+    line_in = measure.crossings(time, measure.difference(wave["v(xtdc.xcore.xarray.line_p)"], wave["v(xtdc.xcore.xarray.line_n)"]),
                                 band=0.2 * vdd, after=RELEASE)
     insertion = []
     for row, events in (("start", starts[1:]), ("stop", stops[1:])):
