@@ -146,3 +146,9 @@ def mean(values):
     if not values:
         raise MeasureError("mean of nothing")
     return sum(values) / len(values)
+
+
+def owner(when, stops, latency):
+    """The latest stop at least one latency before a valid pulse, or None."""
+    earlier = [stop for stop in stops if stop <= when - latency]
+    return max(earlier) if earlier else None

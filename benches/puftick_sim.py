@@ -11,6 +11,10 @@ PERIOD = 2.5e-9
 LSB = PERIOD / TAPS
 
 
+# d_cosim's Icarus shim cannot step back when ngspice rejects a time step, and says so
+REVERSAL = "in Icarus Shim VPI!"
+
+
 class SimError(RuntimeError):
     pass
 
@@ -99,11 +103,16 @@ def run_ngspice(run, deck_name, text):
         result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=run.directory)
     if result.returncode != 0:
         raise SimError(f"ngspice exited {result.returncode}, see {log}")
+    reversals = 0
     with open(log) as handle:
         for line in handle:
             lowered = line.lower()
-            if "timestep too small" in lowered or lowered.startswith("error"):
+            if REVERSAL in line:
+                reversals += 1
+            elif "timestep too small" in lowered or lowered.startswith("error"):
                 raise SimError(f"ngspice: {line.strip()} (see {log})")
+    if reversals:
+        figure("cosim_time_reversals", reversals)
     return log
 
 

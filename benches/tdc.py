@@ -12,16 +12,19 @@ PHASE_A = int(os.environ.get("PUFTICK_PHASE_A", "0"))
 RELEASE = 2e-9
 EARLY_START = 30.37e-9
 LONE_STOP = 112.41e-9
-STEP_TIME = 274e-9
+STEP_TIME = 281e-9
 STEP = 0.05
-STOP_TIME = 302e-9
+STOP_TIME = 318e-9
+
+# a code leaves the logic 7.5 to 12.7 ns after its stop, and a channel takes 12 ns to re-arm
+LATENCY = 7e-9
 
 # start, then its stops as intervals; the second start sits just ahead of a reference edge, near tap 31
 GROUPS = [
     (125.13e-9, [0.7e-9, 13.3e-9, 38.1e-9, 79.3e-9]),
-    (206.0e-9 - 0.06e-9, [5.0e-9, 24.6e-9, 51.7e-9, 66.2e-9]),
+    (213.5e-9 - 0.06e-9, [5.0e-9, 24.6e-9, 51.7e-9, 66.2e-9]),
 ]
-STEP_GROUP = (276.53e-9, [7.3e-9, 19.1e-9])
+STEP_GROUP = (283.53e-9, [8.3e-9, 20.9e-9])
 
 
 def schedule():
@@ -105,13 +108,14 @@ def main():
         over = measure.level_at(time, wave["v(over)"], t + PERIOD / 2) > half
         codes.append((t, measure.read_bits(levels, vdd), over))
 
-    # each conversion owns the valid pulse between its stop and the next stop
+    # each valid pulse belongs to the latest stop at least one latency before it
+    def owner(t):
+        return measure.owner(t, stops, LATENCY)
+
     results = []
-    lone = [c for c in codes if LONE_STOP <= c[0] < conversions[0][1]]
-    errors += len(lone)
-    boundaries = [stop for _, stop in conversions] + [STOP_TIME]
+    errors += len([c for c in codes if owner(c[0]) in (None, LONE_STOP)])
     for index, (start, stop) in enumerate(conversions):
-        found = [c for c in codes if stop <= c[0] < boundaries[index + 1]]
+        found = [c for c in codes if owner(c[0]) == stop]
         ideal = measure.ideal_code(start, stop, zero, LSB)
         if len(found) != 1:
             errors += 1 if not found else len(found) - 1
@@ -125,8 +129,6 @@ def main():
         if abs(error) > 1 or over:
             errors += 1
         results.append(error)
-    early = [c for c in codes if c[0] < LONE_STOP]
-    errors += len(early)
 
     figure("function_errors", errors)
     main_errors = results[:8]

@@ -226,3 +226,19 @@ def test_mean_power_needs_the_whole_window():
     import power
     with pytest.raises(puftick_sim.SimError):
         power.mean_power([0.0, 1e-9], [1.0, 1.0], [1.0, 1.0], (0.0, 2e-9))
+
+
+# valid pulses and their stops
+
+def test_a_late_valid_belongs_to_the_earlier_stop():
+    stops = [100e-9, 112.6e-9]
+    assert measure.owner(112.9e-9, stops, 7e-9) == 100e-9
+    assert measure.owner(120.1e-9, stops, 7e-9) == 112.6e-9
+
+
+def test_stops_in_either_order():
+    assert measure.owner(120.1e-9, [112.6e-9, 100e-9], 7e-9) == 112.6e-9
+
+
+def test_a_valid_before_any_stop_has_no_owner():
+    assert measure.owner(105e-9, [100e-9], 7e-9) is None
