@@ -107,11 +107,13 @@ def main():
     for entry, _ in measured:
         period_edges = []
         for k in range(TAPS):
-            later = [t for t in taps[k] if t > entry]
-            if not later:
-                raise SimError(f"tap {k} has no edge after {entry}")
-            period_edges.append(later[0])
-        following = [t for t in taps[0] if t > period_edges[0] + PERIOD / 2]
+            # the edge of this period lies near its nominal place, whatever the phase error
+            expected = entry + (k + 1) * LSB
+            nearest = min(taps[k], key=lambda t: abs(t - expected))
+            if abs(nearest - expected) > PERIOD / 4:
+                raise SimError(f"tap {k} has no edge near {expected}")
+            period_edges.append(nearest)
+        following = [t for t in taps[0] if abs(t - period_edges[0] - PERIOD) < PERIOD / 4]
         if not following:
             raise SimError("no following period")
         for row in ("start", "stop"):
