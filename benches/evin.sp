@@ -91,14 +91,13 @@ xlatch31 0 high spine_b7 q31 vdd 0 puftick_latch
 
 .control
 set num_threads=1
-save v(vdd_pin) i(vdd) v(ev) v(xdut.out_b) v(xdut.arm) v(xdut.fire) v(rearm) v(pd) v(row_clk) v(flag) v(spine_a0) v(spine_a7) v(spine_b7) v(q0) v(q14) i(vdut)
+save v(vdd_pin) v(ev) v(xdut.out_b) v(xdut.arm) v(xdut.fire) v(rearm) v(pd) v(row_clk) v(flag) v(spine_a0) v(spine_a7) v(spine_b7) v(q0) v(q14) i(vdut)
 tran 2p 40n 0 20p
 let half = 0.5*v(vdd_pin)[0]
 
 * pd: row clock low, supply current
 meas tran pd_clk max v(row_clk) from=0.5n to=2n
 meas tran pd_current avg i(vdut) from=1n to=2n
-meas tran pd_row_current avg i(vdd) from=1n to=2n
 
 * first event
 meas tran ev1 when v(ev)=$&half rise=1
@@ -145,7 +144,6 @@ let evin_rearm_hold_v = rearm_clk
 let evin_pd_clear_ps = (pd_fall - pd_rise)*1e12
 let evin_pd_row_clk_v = max(pd_clk, pd_end)
 let evin_pd_current_na = max(abs(pd_current), abs(pd_current_end))*1e9
-let stability = abs(evin_delay2_ps - evin_delay_ps)
 echo "evin_delay_ps = $&evin_delay_ps"
 echo "evin_delay2_ps = $&evin_delay2_ps"
 echo "evin_delay3_ps = $&evin_delay3_ps"
@@ -159,7 +157,5 @@ echo "evin_rearm_hold_v = $&evin_rearm_hold_v"
 echo "evin_pd_clear_ps = $&evin_pd_clear_ps"
 echo "evin_pd_row_clk_v = $&evin_pd_row_clk_v"
 echo "evin_pd_current_na = $&evin_pd_current_na"
-let row_pd_na = abs(pd_row_current)*1e9 - evin_pd_current_na
-echo "evin_row_latch_pd_current_na = $&row_pd_na"
 .endc
 .end

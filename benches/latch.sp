@@ -23,12 +23,12 @@ vsense_n tap_n dut_n 0
 xdut dut_p dut_n clk q vdd 0 puftick_latch
 xlogic q_load q vdd 0 sg13g2_inv_1
 
-* row clock, the rest of the row and its spine as one capacitance
+* row clock, with the other 31 latch clocks and the spine as about 100 fF
 vck ck 0 pulse(0 {vdd} {tclk} 100p 100p 30n 60n)
 rck ck ck_in 50
 xck1 ck_b ck_in vdd 0 sg13g2_inv_2
 xck2 clk ck_b vdd 0 sg13g2_inv_8
-crow clk 0 80f
+crow clk 0 100f
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ setplot new
 set keep = $curplot
 let supply = op1.supply
 let half = 0.5*supply
-let cycles = 10
+let cycles = 11
 let k = 0
 let low = 0
 let high = 0
@@ -58,6 +58,7 @@ let decision_05 = 0
 let overdrive = 0
 let qmin = 0
 let qend_low = 0
+let qprecharge = 0
 let delay_pre = 0
 let delay_high = 0
 let delay_low = 0
@@ -84,7 +85,7 @@ let {$keep}.slope = (vpa - vna - vpb + vnb)/10e-12
 setplot $keep
 
 * flip point, rising in_p: a later clock reads high
-let low = -150e-12
+let low = -250e-12
 let high = 50e-12
 let k = 0
 while k < cycles
@@ -107,7 +108,7 @@ let flip_r = (low + high)/2
 
 * flip point, falling in_p: a later clock reads low
 alterparam pol=1
-let low = -150e-12
+let low = -250e-12
 let high = 50e-12
 let k = 0
 while k < cycles
@@ -172,6 +173,8 @@ tran 1p $&tstop 0 2p
 meas tran tk when v(clk)={$keep}.half rise=1
 let from = tk + 1.0e-9
 meas tran qlow min v(q) from=$&from
+let before = tk - 0.1e-9
+meas tran qpre max v(q) from=0.2e-9 to=$&before
 meas tran in_r1 when v(inp)=v(inn) cross=3
 meas tran out_r1 when v(tap_p)=v(tap_n) cross=3
 meas tran in_f1 when v(inp)=v(inn) cross=2
@@ -185,6 +188,7 @@ meas tran q1 integ i(vsense_p) from=$&in_r1 to=$&to
 let to = in_r2 + 0.6e-9
 meas tran q2 integ i(vsense_p) from=$&in_r2 to=$&to
 let {$keep}.qmin = qlow
+let {$keep}.qprecharge = qpre
 let {$keep}.delay_pre = (out_r1 - in_r1 + out_f1 - in_f1)/2
 let {$keep}.delay_high = (out_r2 - in_r2 + out_f2 - in_f2)/2
 let {$keep}.charge_pre = q1
@@ -237,5 +241,6 @@ echo "latch_tap_delay_ps = $&tap_delay_ps"
 echo "latch_held_shift_pct = $&held_shift_pct"
 echo "latch_hold_high_min_v = $&qmin"
 echo "latch_hold_low_v = $&qend_low"
+echo "latch_precharge_q_v = $&qprecharge"
 .endc
 .end
