@@ -1,7 +1,7 @@
 .subckt puftick_evin ev rearm pd row_clk flag vdd vss
 * receiver and clear
-xreceive ev_b ev vdd vss sg13g2_inv_1
-xclear clear_b rearm pd vdd vss sg13g2_nor2_1
+xreceive ev_b ev vdd vss sg13g2_inv_1 $ min, feeds only the arm latch
+xclear clear_b rearm pd vdd vss sg13g2_nor2_1 $ min, drives the clear of both latches
 
 * arm latch, set while ev is low and not cleared
 * A pin still high at re-arm leaves the arm latch clear, so only a later
@@ -12,7 +12,7 @@ xan3 an arm vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
 xap1 arm_b clear_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear, not timed
 xap2 arm_b ev_b ap vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
 xap3 ap arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
-xai arm arm_b vdd vss sg13g2_inv_1
+xai arm arm_b vdd vss sg13g2_inv_1 $ min, off the event path
 
 * event latch, set by ev while armed
 * ev sits at the top of the stack, nearest out_b, because it arrives last
@@ -27,10 +27,9 @@ xep3 ez ev vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeper
 xep4 ez arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeper
 
 * row clock and flag drivers
-* inv_8 drives the 32 latch clocks and the spine with 0.6 ps of skew, and the
-* flag taps the same node as the row clock driver so the two move together.
-xd1 fire out_b vdd vss sg13g2_inv_1
-xd2 fire_b fire vdd vss sg13g2_inv_2
-xd3 row_clk fire_b vdd vss sg13g2_inv_8
-xflag flag fire_b vdd vss sg13g2_inv_1
+* The flag taps the same node as the row clock driver so the two move together.
+xd1 fire out_b vdd vss sg13g2_inv_1 $ min, light load on out_b
+xd2 fire_b fire vdd vss sg13g2_inv_2 $ taper, drives the inv_8 and flag
+xd3 row_clk fire_b vdd vss sg13g2_inv_8 $ 32 latch clocks and spine, 0.6 ps skew
+xflag flag fire_b vdd vss sg13g2_inv_1 $ min, one logic input
 .ends

@@ -21,5 +21,5 @@ xrp xp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ precharges within 0.5 ns at ss,
 xrn xn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ matches xrp
 
 * output, high when in_p won
-xo q xp vdd vss sg13g2_inv_1
+xo q xp vdd vss sg13g2_inv_1 $ min, light load on xp
 .ends
