@@ -12,19 +12,19 @@ PHASE_A = int(os.environ.get("PUFTICK_PHASE_A", "0"))
 RELEASE = 2e-9
 EARLY_START = 30.37e-9
 LONE_STOP = 112.41e-9
-STEP_TIME = 281e-9
+STEP_TIME = 257.5e-9
 STEP = 0.05
-STOP_TIME = 318e-9
+STOP_TIME = 295e-9
 
 # a code leaves the logic 7.5 to 12.7 ns after its stop, and a channel takes 12 ns to re-arm
 LATENCY = 7e-9
 
 # start, then its stops as intervals; the second start sits just ahead of a reference edge, near tap 31
 GROUPS = [
-    (125.13e-9, [0.7e-9, 13.3e-9, 38.1e-9, 79.3e-9]),
-    (213.5e-9 - 0.06e-9, [5.0e-9, 24.6e-9, 51.7e-9, 66.2e-9]),
+    (125.13e-9, [0.7e-9, 13.3e-9, 51.7e-9, 79.3e-9]),
+    (213.5e-9 - 0.06e-9, [5.0e-9, 17.6e-9, 30.2e-9, 42.8e-9]),
 ]
-STEP_GROUP = (283.53e-9, [8.3e-9, 20.9e-9])
+STEP_GROUP = (259.53e-9, [9.0e-9, 21.6e-9])
 
 
 def schedule():
