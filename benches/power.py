@@ -6,14 +6,14 @@ from puftick_sim import (Run, SimError, edge_source, figure, macro_deck, main_gu
 from tdc import PHASE_A, pulses
 
 RELEASE = 2e-9
-WINDOW = (150e-9, 250e-9)
+WINDOW = (110e-9, 210e-9)
 RATE_PERIOD = 100e-9
-STOP_TIME = 252e-9
+STOP_TIME = 212e-9
 
 
 def deck(run, vvp):
     vdd = run.vdd
-    starts = [120.13e-9 + n * RATE_PERIOD for n in range(2)]
+    starts = [90.13e-9 + n * RATE_PERIOD for n in range(2)]
     stops = [t + 37.9e-9 for t in starts]
     stimulus = [
         f"vsupply supply 0 {vdd}",
