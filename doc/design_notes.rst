@@ -87,3 +87,55 @@ so UP was 9 to 17% above DN at ff_cold. A long (8 um) NMOS mirror brought the mi
 An exact copy of the starving NMOS as the dump diode sat 40 to 110 mV below vctrl, because the replica
 NMOS runs at a drain voltage of vbp and the diode at vctrl. A plain diode-connected copy fed from vbp
 spreads the offset over 23 mV across corners, and 18 mV remain at ff_cold at lock.
+
+Line ends and the phase detector
+--------------------------------
+
+With the reference driven straight from the clock input into element 0 and into one dummy feeding the
+pfd, element 0 and that dummy saw the clock input's edges, not a tap's. At ss_hot element 0 took 97 ps
+against 76 ps for the others, and the wrap bin read +0.50 LSB. Taking the pfd's inputs from the line's
+own input and output instead put the pfd's load on both ends of the line, so element 0 and the last bin
+grew by about 15 ps each and the wrap bin read +0.36 LSB at tt. The array now has two dummies at the
+input end: the first shapes the reference like a tap and drives element 0, and the second, driven from
+the same node, feeds the pfd. The dummy at the output end feeds the pfd from tap 31. Both pfd inputs
+thus come through equal elements from tap-like edges, and the wrap bin reads 0.11 LSB at tt.
+
+Second pole at vbp
+------------------
+
+With the replica at an eighth of the element, its diode drove the array's 68 starving PMOS gates (about
+2 pF) with a time constant of about 14 ns, six reference cycles. The pmos half of the line then followed
+the loop's corrections late, the phase error overshot lock by 78 ps at tt, and at ss_hot it had not
+settled after 120 ns. The replica is now half the element (60 uA at lock at tt), and the loop settles
+within 52 ns at tt with no overshoot beyond 8 ps.
+
+Operating point at ss_cold
+--------------------------
+
+The dll bench's operating point failed to converge at ss_cold (gmin and source stepping both failed),
+which voids the transient. The pfd's dynamic flip-flop nodes float while pd holds it in reset. A 1 Tohm
+shunt on every node (ngspice rshunt) lets it converge. It adds at most about 1.5 nA to the supply
+current, 0.3% of the power-down row.
+
+Simulation cost
+---------------
+
+ngspice's KLU solver runs the dll bench in 5.2 CPU minutes where Sparse 1.3 took 7.5, with the same time
+points and the same waveforms to nine digits, so every bench uses KLU. A relative tolerance of 1e-4
+took more than twice the CPU of the default 1e-3 for the same lock transient.
+
+tdc bench schedule
+------------------
+
+The first tdc schedule put a stop 6.5 ns after the previous stop, inside the channel's re-arm time, so
+that stop was lost. A code also leaves the logic 7.5 to 12.7 ns after its stop, so a valid pulse was
+credited to the next stop. Stops are now at least 12.2 ns apart, and each valid pulse belongs to the
+latest stop at least 7 ns before it.
+
+d_cosim time reversals
+----------------------
+
+d_cosim's Icarus interface cannot step back when ngspice rejects a time step, and reports each case as a
+time reversal of a few ps (42 in the tdc bench at tt). The logic samples its inputs on clock edges far
+from these steps, and every code of that run agrees with the ideal quantiser within 1 LSB, so the bench
+counts the reports and prints them as cosim_time_reversals instead of failing.
