@@ -4,22 +4,22 @@ xrpc rb1 ref_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge stack, weaker tha
 xrpg rb hold rb1 vdd sg13_lv_pmos w=0.3u l=0.13u ; as xrpc
 xrnr rb reset vss vss sg13_lv_nmos w=0.6u l=0.13u ; beats the precharge while the clock is low
 xrnd rb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; min, pd holds a node that nothing drives
-xrp3 rq_n rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pull-up, sets the reset width
+xrp3 rq_n rb vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; pull-up, sets the reset width, 0.9u keeps it near 120 ps at tt behind xrq
 xrn4 rq_n ref_p rs3 vss sg13_lv_nmos w=0.6u l=0.13u ; pull-down stack, sets the clock-to-output delay
 xrn5 rs3 rb vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xrn4
-xrqp up_i rq_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; 2.4x the nmos, equal rise and fall
-xrqn up_i rq_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; sized for the pump drive behind it
+xrqp up_i rq_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ; 2.4x the nmos, equal rise and fall
+xrqn up_i rq_n vss vss sg13_lv_nmos w=1u l=0.13u ; carries up through the pass gate, which at 0.5u peaked at 0.94 V
 
 * feedback flip-flop, a copy of the reference one
 xfpc fb1 fb_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xrpc
 xfpg fbb pd fb1 vdd sg13_lv_pmos w=0.3u l=0.13u ; as xrpg
 xfnr fbb reset vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xrnr
 xfnd fbb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; as xrnd
-xfp3 fq_n fbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; as xrp3
+xfp3 fq_n fbb vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; as xrp3
 xfn4 fq_n fb_p fs3 vss sg13_lv_nmos w=0.6u l=0.13u ; as xrn4
 xfn5 fs3 fbb vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xrn5
-xfqp fq fq_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; as xrqp, equal first-stage loads
-xfqn fq fq_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; as xrqn
+xfqp fq fq_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ; as xrqp, equal first-stage loads
+xfqn fq fq_n vss vss sg13_lv_nmos w=1u l=0.13u ; as xrqn
 
 * reset when both are set, taken from the first stage to keep the overlap short
 * 1.2u series pull-up, 135 ps overlap at tt
@@ -32,11 +32,11 @@ xrsn2 reset fq_n vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xrsn1
 * the pass gates stand in for one inverter delay so that each leg's two switches change together
 * about 7 fF on up and upb and 9 fF on dn and dnb, the pump's steering gates and their wire
 xupp upb up_i vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; drives upb
-xupn upb up_i vss vss sg13_lv_nmos w=0.6u l=0.13u ; drives upb with xupp
-xutn up_i vdd up vss sg13_lv_nmos w=0.6u l=0.13u ; pass gate, matches the upb inverter delay
-xutp up_i vss up vdd sg13_lv_pmos w=1.2u l=0.13u ; pmos half, twice the nmos
+xupn upb up_i vss vss sg13_lv_nmos w=0.8u l=0.13u ; its fall starts the upb pulse, 0.8u makes it as wide as up
+xutn up_i vdd up vss sg13_lv_nmos w=1u l=0.13u ; pass gate, matches the upb inverter delay and takes up to the rail
+xutp up_i vss up vdd sg13_lv_pmos w=2u l=0.13u ; pmos half, twice the nmos
 xdbp dnb_i fq vdd vdd sg13_lv_pmos w=2.4u l=0.13u ; 2.4x the nmos, equal rise and fall
-xdbn dnb_i fq vss vss sg13_lv_nmos w=1u l=0.13u ; drives the dn inverter and dnb
+xdbn dnb_i fq vss vss sg13_lv_nmos w=1.15u l=0.13u ; its fall starts dn and dnb, 1.15u makes both as wide as up and upb
 xdnp dn dnb_i vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives dn, which carries more than upb
 xdnn dn dnb_i vss vss sg13_lv_nmos w=1.1u l=0.13u ; drives dn with xdnp
 xdtn dnb_i vdd dnb vss sg13_lv_nmos w=0.5u l=0.13u ; pass gate, matches the dn inverter delay
