@@ -40,9 +40,9 @@ Findings on the plan
      - 1,573 devices made the tdc run 41 CPU minutes, past the 30-minute limit of one run.
      - blocks CI
      - Dummy columns carry no latches, lock samplers sit in the pfd, latches have 12 devices or
-       fewer. Lock within 100 ns, tdc 302 ns, dll 130 ns.
-     - CPU time of each bench at tt, recorded in doc/simulation_cost.rst
-     - run at tt
+       fewer. Lock within 100 ns, tdc 295 ns, dll 130 ns, KLU solver.
+     - CPU time of each bench, recorded in doc/simulation_cost.rst
+     - run
    * - R4
      - A planted element fault in the array schematic moves nothing once the array is extracted.
      - blocks CI
@@ -62,22 +62,23 @@ Findings on the plan
        before the loop corrects it.
      - degrades codes
      - The latch input pair is small, so the held state changes the tap load by 0.8% at most.
-     - line, held_shift_pct; tdc, a stop 5 ns after a start near tap 31
-     - run
+     - line, held_shift_pct (row held_shift); tdc, a stop 5 ns after a start near tap 31
+     - run. held_shift_pct is met at the fastest control but not at the slowest (0.30 V, where an
+       element takes 3.4 ns), and is pending.
    * - R7
      - Lock samplers fired by the line-input edge centred their window on their own clock delay, so
        a locked line read out of window and ready never rose.
      - blocks wake
      - Two identical samplers cross-sample the pfd's own inputs, each behind one replica element.
-     - pfd bench, lock window on both sides
-     - run on the pfd alone. window_margin_ps in the dll bench is not built yet.
+     - pfd bench, lock window on both sides (rows lock_window_early and lock_window_late)
+     - run on the pfd at every corner. window_margin_ps in the dll bench is not built yet.
    * - R8
      - A level blank of the pfd's reference input passed a rising edge at release, so the pfd
        compared edge k with edge k and drove the delay to zero.
      - blocks wake
      - The reference flip-flop is held (D low) until the first feedback edge has set the feedback
        flip-flop.
-     - pfd bench, first correction after release; dll and tdc from release
+     - pfd bench, first correction after release (row startup_hold); dll and tdc from release
      - run
    * - R9
      - No differential-pair buffer can hold the dump node over the pump's range at ss_cold.
@@ -124,8 +125,9 @@ Cases from the second reading of the plan
      - flow and tdc with routed delays
      - not built (flow pending)
    * - S2
-     - The DNL figure leaves out the latches' input offset, which moves each code edge by about
-       1.6 ps rms.
+     - The DNL figure leaves out the latches' input offset, which moves each code edge. The latch
+       bench measured a decision offset of 2.8 ps rms on a rising tap at tt (eight seeds), more than
+       the 1.6 ps the case assumed.
      - understates DNL
      - Each latch's decision-time offset, measured under mismatch with the real tap edge, is added
        to its bin edge.
