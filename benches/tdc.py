@@ -14,7 +14,7 @@ EARLY_START = 30.37e-9
 LONE_STOP = 112.41e-9
 STEP_TIME = 257.5e-9
 STEP = 0.05
-STOP_TIME = 295e-9
+STOP_TIME = 298e-9
 
 # a code leaves the logic 7.5 to 12.7 ns after its stop, and a channel takes 12 ns to re-arm
 LATENCY = 7e-9
@@ -104,6 +104,9 @@ def main():
     valid = measure.crossings(time, wave["v(valid)"], level=half, band=0.1 * vdd)
     codes = []
     for t in valid:
+        if t + PERIOD / 2 > time[-1]:
+            print(f"valid pulse at {t * 1e9:.2f} ns is too late to read", file=sys.stderr)
+            continue
         levels = [measure.level_at(time, wave[f"v(code{k})"], t + PERIOD / 2) for k in range(10)]
         over = measure.level_at(time, wave["v(over)"], t + PERIOD / 2) > half
         codes.append((t, measure.read_bits(levels, vdd), over))
