@@ -139,3 +139,23 @@ d_cosim's Icarus interface cannot step back when ngspice rejects a time step, an
 time reversal of a few ps (42 in the tdc bench at tt). The logic samples its inputs on clock edges far
 from these steps, and every code of that run agrees with the ideal quantiser within 1 LSB, so the bench
 counts the reports and prints them as cosim_time_reversals instead of failing.
+
+Static phase error after the pfd width fix
+------------------------------------------
+
+The pfd first gave dn pulses 4 to 11 ps wider than up, and the dll bench read +25.5 ps of static phase
+error at ss_cold. Equal widths (within 2 ps) brought ss_cold to 16.5 ps and ss_hot to 7.4 ps, but moved
+tt from 0.1 to 14.2 ps and ff_cold from 0.8 to 25.3 ps, past the 23 ps row. The wider dn had been
+cancelling charge that the pump shares from its dump node, which sits 10 to 25 mV below vctrl at tt and
+ff_cold, through the large drain capacitance of the UP source. The dump holder is the next thing to fix.
+The row is pending at ff_cold.
+
+Ready before the loop has settled
+---------------------------------
+
+At ss_hot ready rose 112 ns after release, 11 ns before the first conversion of the tdc bench, while the
+loop was still settling towards lock (it is within 23 ps only from 94 ns on, and the wrap bin still read
+0.39 LSB over the next 25 ns). The first group's codes came out 1 LSB low and the 79.3 ns interval 2 LSB
+low. The lock window of the samplers (about 112 ps each side at ss_hot) is much wider than the error that
+the codes tolerate, so eight in-window cycles do not mean a settled loop. The codes and function rows
+are pending until ready waits for the loop to settle.

@@ -23,7 +23,39 @@ opposite reference edges give the coarse code, and the output is stop minus star
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one whole CI run of
+`signoff run signoff/puftick.toml` on 2026-12-20 (commit "Commit the raw-file test cases"), at the
+corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C). The mismatch figure is the worst of eight fixed-seed samples at tt. Rows that
+are not met are listed in signoff/pending, and the figures that the model, the logic netlist and the
+layout will give are not printed yet.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| DLL static phase error (dll) | 23 ps | 14.2 | 7.4 | 16.5 | 25.3, not met |
+| fine-code DNL, worst bin (dll) | 0.5 LSB | 0.29 | 0.39 | 0.10 | 0.42 |
+| DNL over mismatch, worst of 8 samples (dll) | 0.5 LSB | 0.43 | | | |
+| wake-up, pd release to ready (tdc) | 500 ns | 69 | 112 | 92 | 62 |
+| first code after ready (tdc) | 1 LSB | 0 | 1 | 0 | 0 |
+| eight codes against the ideal quantiser (tdc) | 1 LSB | 1 | 2, not met | 0 | 1 |
+| conversions missing or more than 1 LSB off (tdc) | 0 | 0 | 1, not met | 0 | 0 |
+| code shift under a 50 mV supply step (tdc, stretch) | 1 LSB | 0 | 1 | 1 | 0 |
+| loop gain per cycle (dll) | 0.5 | 0.40 | 0.18 | 0.29 | 0.36 |
+| element delay, fastest control (line) | 78.125 ps max | 42.5 | 68.6 | 70.1 | 29.0 |
+| element delay, slowest control (line) | 78.125 ps min | 3,425 | 3,705 | 432,471 | 2,873 |
+| element delay change with both latches held (line, own row) | 0.8% | 1.66, not met | 1.64 | 1.90 | 1.48 |
+| power-down current (pd) | 0.5 uA | 0.045 | | | |
+| power-down current at 105 C (pd, stretch) | 2 uA | | | | 2.90, not met |
+| analog power, locked, 10 MHz conversions (power) | | 0.84 mW | | | |
+
+The main function at the typical corner (function_tt) is met: the tdc bench converts all ten intervals
+within 1 LSB of the ideal quantiser, ignores a start before ready and gives no code for a stop without a
+valid start. The run ended SIGNOFF FAIL only on the codes and function rows at ss_hot, which are now in
+signoff/pending. Its verdict is not a sign-off, and neither is SIGNOFF OPEN.
+
+The analog power leaves out the logic, whose transistor netlist is not simulated yet, so the active
+power row (1.5 mW) is pending. The power-down current leaves out the logic's leakage for the same
+reason.
 
 ## Getting started
 
