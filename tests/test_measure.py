@@ -171,7 +171,7 @@ def test_level_at_interpolates_and_bounds():
 # raw files
 
 def test_ascii_raw_file():
-    wave = puftick_sim.read_raw(os.path.join(CASES, "two_signals.raw"))
+    wave = puftick_sim.read_raw(os.path.join(CASES, "two_signals_raw.txt"))
     assert wave["time"] == [0.0, 1e-9, 2e-9]
     assert wave["v(a)"] == [1.0, 1.5, 2.5]
     assert wave["v(b)"] == [-2.0, -1.0, 0.0]
@@ -196,7 +196,7 @@ def test_binary_raw_file_cut_short(tmp_path):
         puftick_sim.read_raw(str(path))
 
 
-@pytest.mark.parametrize("name", ["garbled_header.raw", "short_values.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["garbled_header_raw.txt", "short_values_raw.txt", "missing_raw.txt"])
 def test_bad_raw_files_fail(name):
     with pytest.raises((puftick_sim.SimError, ValueError)):
         puftick_sim.read_raw(os.path.join(CASES, name))
