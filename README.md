@@ -43,7 +43,7 @@ layout will give are not printed yet.
 | loop gain per cycle (dll) | 0.5 | 0.40 | 0.18 | 0.29 | 0.36 |
 | element delay, fastest control (line) | 78.125 ps max | 42.5 | 68.6 | 70.1 | 29.0 |
 | element delay, slowest control (line) | 78.125 ps min | 3,425 | 3,705 | 432,471 | 2,873 |
-| element delay change with both latches held (line, own row) | 0.8% | 1.66, not met | 1.64 | 1.90 | 1.48 |
+| element delay change with both latches held, worst control (line, project row) | 0.8% | 1.66 | 1.64 | 1.90 | 1.48 |
 | power-down current (pd) | 0.5 uA | 0.045 | | | |
 | power-down current at 105 C (pd, stretch) | 2 uA | | | | 2.90, not met |
 | analog power, locked, 10 MHz conversions (power) | | 0.84 mW | | | |
@@ -52,6 +52,9 @@ The main function at the typical corner (function_tt) is met: the tdc bench conv
 within 1 LSB of the ideal quantiser, ignores a start before ready and gives no code for a stop without a
 valid start. The run ended SIGNOFF FAIL only on the codes and function rows at ss_hot, which are now in
 signoff/pending. Its verdict is not a sign-off, and neither is SIGNOFF OPEN.
+
+The held-shift row of the design review is not met at any corner. It is worst at the slowest control
+(0.30 V, where an element takes 3.4 ns), and 0.5% at the fastest.
 
 The analog power leaves out the logic, whose transistor netlist is not simulated yet, so the active
 power row (1.5 mW) is pending. The power-down current leaves out the logic's leakage for the same
