@@ -40,7 +40,7 @@ Findings on the plan
      - 1,573 devices made the tdc run 41 CPU minutes, past the 30-minute limit of one run.
      - blocks CI
      - Dummy columns carry no latches, lock samplers sit in the pfd, latches have 12 devices or
-       fewer. Lock within 100 ns, tdc 295 ns, dll 130 ns, KLU solver.
+       fewer. Lock within 100 ns, tdc 298 ns, dll 130 ns, KLU solver.
      - CPU time of each bench, recorded in doc/simulation_cost.rst
      - run
    * - R4
