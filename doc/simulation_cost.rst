@@ -60,5 +60,6 @@ the two supply-step codes follow at once) and the solver changed to KLU, which t
 benches are design benches with no row, so signoff does not run them in CI; each takes about a minute
 at one corner.
 
-The whole CI run, tests included, took 36.8 minutes of wall time and 205 CPU minutes on eight cores.
+The whole CI run, tests included, took 36.8 minutes of wall time and 205 CPU minutes on eight cores, and
+39.5 minutes when repeated.
 The tdc bench at ff_cold, the slowest single run at 29.6 minutes, sets the wall time.

@@ -24,7 +24,8 @@ opposite reference edges give the coarse code, and the output is stop minus star
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from one whole CI run of
-`signoff run signoff/puftick.toml` on 2026-12-20 (commit "Commit the raw-file test cases"), at the
+`signoff run signoff/puftick.toml` on 2026-12-20, repeated with identical figures by a second whole
+CI run of the commit that added the codes and function rows to signoff/pending, at the
 corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C). The mismatch figure is the worst of eight fixed-seed samples at tt. Rows that
 are not met are listed in signoff/pending, and the figures that the model, the logic netlist and the
@@ -50,8 +51,8 @@ layout will give are not printed yet.
 
 The main function at the typical corner (function_tt) is met: the tdc bench converts all ten intervals
 within 1 LSB of the ideal quantiser, ignores a start before ready and gives no code for a stop without a
-valid start. The run ended SIGNOFF FAIL only on the codes and function rows at ss_hot, which are now in
-signoff/pending. Its verdict is not a sign-off, and neither is SIGNOFF OPEN.
+valid start. The first run ended SIGNOFF FAIL only on the codes and function rows at ss_hot, which were
+then added to signoff/pending, and the second ended SIGNOFF OPEN. Neither verdict is a sign-off.
 
 The held-shift row of the design review is not met at any corner. It is worst at the slowest control
 (0.30 V, where an element takes 3.4 ns), and 0.5% at the fastest.
