@@ -93,13 +93,14 @@ def main():
         failed.append(f"loop_gain: {error}")
 
     # arrival of each row clock, relative to its event pin
+    # The schematic's spine is one node, so every latch of a row sees the same arrival. The
+    # spread along the spine is the evin bench's row_clk_skew_ps until the array is extracted.
     arrivals = {}
     for row, event in (("start", START_EVENT), ("stop", STOP_EVENT)):
         clock = measure.crossings(time, wave[f"v(xcore.row_{row})"], level=vdd / 2, after=event - 1e-9)
         if not clock:
             raise SimError(f"the {row} row clock never rose")
         arrivals[row] = [clock[0] - event] * TAPS
-    figure("row_clock_skew_ps", max((max(a) - min(a)) for a in arrivals.values()) * 1e12)
 
     # bins of the measured periods
     bins = []
