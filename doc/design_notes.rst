@@ -1,7 +1,10 @@
 Design notes
 ============
 
-Each note records a design failure met while building the macro, with its cause and its fix.
+Each note records a design failure met while building the macro, with its cause and its fix. Unless a
+note says otherwise, its figures come from `signoff sim` runs of the named bench at the named corner on
+the schematic, made while the block was being sized, so they describe the design before the fix. The
+figures of the present design are the README's, from the whole CI run.
 
 Control logic boundary
 ----------------------
@@ -159,3 +162,30 @@ loop was still settling towards lock (it is within 23 ps only from 94 ns on, and
 low. The lock window of the samplers (about 112 ps each side at ss_hot) is much wider than the error that
 the codes tolerate, so eight in-window cycles do not mean a settled loop. The codes and function rows
 are pending until ready waits for the loop to settle.
+
+Control logic
+-------------
+
+The conversion registers sit behind a latch-based clock gate that opens while a channel is busy. In the
+first cut the gate closed one cycle after the code was registered, so valid was never cleared and stayed
+high. A two-stage busy hold now keeps the gate open for the cycle that ends the valid pulse. This was
+found by reading the sequence, before the RTL test ran.
+
+A start and a stop whose synchronisers fire in the same clock cycle could not be ordered by cycle, so a
+stop 1.5 ns ahead of a new start was coded against the new start. The two stamps are now compared in that
+cycle, and the stop uses the new start only if it comes after it. The RTL test has this case.
+
+Measurements
+------------
+
+The dll bench first took each tap's edge as the first one after the line-input edge. With the line a few
+ps slower than one period, tap 31's edge of the previous period came just after the input edge, and the
+wrap bin read 32 LSB. Each tap's edge is now the one nearest its nominal place.
+
+The loop gain was first the median ratio of successive errors between 30 and 600 ps. At ss_hot that range
+lies on the slow start of the lock, where the line's gain per volt is low, and it read 0.03. It is now
+taken on the deviation from the settled error, between 5 and 200 ps, which is the small-signal gain near
+lock that the row means.
+
+The raw-file test cases were first named .raw, which .gitignore drops, so the tests passed here and failed
+in a clean clone. They are now text files.
