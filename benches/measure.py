@@ -108,6 +108,24 @@ def ideal_code(start, stop, zero, lsb, bits=10):
     return code % (1 << bits)
 
 
+def code_zero(tap_edge, aperture, insertions):
+    """Event time at which the converter's code steps, from a tap's rising crossing.
+
+    A latch reads the tap as risen once its clock arrives aperture after the
+    crossing (aperture is negative for a latch that resolves ahead of its clock
+    edge), and each row's clock lags its event pin by its insertion delay. The
+    two rows share one zero at their mean insertion.
+    """
+    return tap_edge + aperture - mean(insertions)
+
+
+def phase(t, zero, lsb):
+    """Position of t within its quantiser bin, 0 to 1."""
+    if lsb <= 0.0:
+        raise MeasureError("bin width must be positive")
+    return ((t - zero) / lsb) % 1.0
+
+
 def code_error(code, ideal, bits=10):
     """Circular difference code - ideal, in LSB."""
     span = 1 << bits

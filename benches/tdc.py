@@ -11,27 +11,33 @@ PHASE_A = int(os.environ.get("PUFTICK_PHASE_A", "0"))
 
 RELEASE = 2e-9
 EARLY_START = 30.37e-9
-LONE_STOP = 112.41e-9
-STEP_TIME = 257.5e-9
-STEP = 0.05
-STOP_TIME = 298e-9
+STOP_TIME = 261e-9
 
-# a code leaves the logic 7.5 to 12.7 ns after its stop, and a channel takes 12 ns to re-arm
+# ready rises by 114 ns at every corner, and a channel takes 12.2 ns to re-arm
+LONE_STOP = 115.41e-9
+MAIN_START = 127.53e-9
+MAIN_INTERVALS = [0.7e-9 + 13.1e-9 * k for k in range(7)]
+
+# the second start sits just ahead of a reference edge, so its stop lands near tap 31
+SECOND_START = 215.94e-9
+SECOND_INTERVALS = [5.0e-9]
+
+# supply step while locked, then two more stops on the second start
+STEP_TIME = 222.0e-9
+STEP = 0.05
+STEP_INTERVALS = [17.6e-9, 30.2e-9]
+
+# a code leaves the logic 7.5 to 12.7 ns after its stop
 LATENCY = 7e-9
 
-# start, then its stops as intervals; the second start sits just ahead of a reference edge, near tap 31
-GROUPS = [
-    (125.13e-9, [0.7e-9, 13.3e-9, 51.7e-9, 79.3e-9]),
-    (213.5e-9 - 0.06e-9, [5.0e-9, 17.6e-9, 30.2e-9, 42.8e-9]),
-]
-STEP_GROUP = (259.53e-9, [9.0e-9, 21.6e-9])
+TAP0 = ("v(xtdc.xcore.xarray.tap0_p)", "v(xtdc.xcore.xarray.tap0_n)")
 
 
 def schedule():
-    starts = [EARLY_START] + [group[0] for group in GROUPS] + [STEP_GROUP[0]]
+    starts = [EARLY_START, MAIN_START, SECOND_START]
     stops = [LONE_STOP]
     conversions = []
-    for start, intervals in GROUPS + [STEP_GROUP]:
+    for start, intervals in ((MAIN_START, MAIN_INTERVALS), (SECOND_START, SECOND_INTERVALS + STEP_INTERVALS)):
         for interval in intervals:
             stops.append(start + interval)
             conversions.append((start, start + interval))
@@ -50,8 +56,7 @@ def deck(run, vvp):
     vdd = run.vdd
     starts, stops, _ = schedule()
     saved = (f"v(ready) v(valid) v(over) {' '.join(f'v(code{k})' for k in range(10))} "
-             "v(xtdc.xcore.xarray.line_p) v(xtdc.xcore.xarray.line_n) v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) "
-             "v(xtdc.clk_logic) v(xtdc.flag_start) v(xtdc.flag_stop) v(xtdc.xcore.vctrl)")
+             f"{' '.join(TAP0)} v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) v(xtdc.xcore.vctrl)")
     stimulus = [
         f"vsupply supply 0 pwl(0 {vdd} {STEP_TIME * 1e9:.3f}n {vdd} {STEP_TIME * 1e9 + 1:.3f}n {vdd + STEP})",
         reference_source(vdd),
@@ -60,6 +65,87 @@ def deck(run, vvp):
         edge_source("vstop", "stop_source", pulses(stops), vdd),
     ]
     return macro_deck(run, "tdc", vvp, stimulus, saved, STOP_TIME)
+
+
+def aperture_deck(run, vctrl):
+    """A tap at the locked control and one latch of a row: the clock time, against the tap's
+    rising crossing, from which the latch reads the tap as risen."""
+    vdd = run.vdd
+    return "\n".join([
+        "* puftick latch aperture at the locked control",
+        run.includes(),
+        ".param tclk=3n",
+        f"vdd vdd 0 {vdd}",
+        f"vcontrol control 0 {vctrl:.5f}",
+        "rcontrol control vctrl 50",
+        "vpd pd 0 0",
+        "xbias vctrl pd vbn vbp vdd 0 puftick_bias",
+        f"vsp sp 0 pulse(0 {vdd} 0.3n 100p 100p 1.15n 2.5n)",
+        f"vsn sn 0 pulse({vdd} 0 0.3n 100p 100p 1.15n 2.5n)",
+        "rsp sp in_p 50",
+        "rsn sn in_n 50",
+        "xshape in_p in_n line_p line_n vbp vbn vdd 0 puftick_element",
+        "xelement line_p line_n tap_p tap_n vbp vbn vdd 0 puftick_element",
+        "xnext tap_p tap_n next_p next_n vbp vbn vdd 0 puftick_element",
+        "cwire_p tap_p 0 2f",
+        "cwire_n tap_n 0 2f",
+        "xother tap_p tap_n 0 q_other vdd 0 puftick_latch",
+        "xlatch tap_p tap_n clk q vdd 0 puftick_latch",
+        "xload q_load q vdd 0 sg13g2_inv_1",
+        "* row clock as the event input drives it, the other 31 latch clocks and the spine as 100 fF",
+        f"vck ck 0 pulse(0 {vdd} {{tclk}} 100p 100p 30n 60n)",
+        "rck ck ck_in 50",
+        "xck1 ck_b ck_in vdd 0 sg13g2_inv_2",
+        "xck2 clk ck_b vdd 0 sg13g2_inv_8",
+        "crow clk 0 100f",
+        ".control",
+        "set num_threads=1",
+        "save v(tap_p) v(tap_n) v(clk) v(q)",
+        "setplot new",
+        "set keep = $curplot",
+        "let tcross = 0",
+        "let buffer = 0",
+        "tran 1p 3.4n",
+        "meas tran tc when v(tap_p)=v(tap_n) rise=1",
+        f"meas tran tk when v(clk)={vdd / 2} rise=1",
+        "let {$keep}.tcross = tc",
+        "let {$keep}.buffer = tk - 3e-9",
+        "setplot $keep",
+        "let low = -250e-12",
+        "let high = 100e-12",
+        "let k = 0",
+        "let qend = 0",
+        "while k < 12",
+        "  let middle = (low + high)/2",
+        "  let tset = tcross + middle - buffer",
+        "  alterparam tclk=$&tset",
+        "  reset",
+        "  let tstop = tset + 1e-9",
+        "  tran 1p $&tstop",
+        "  let {$keep}.qend = v(q)[length(v(q)) - 1]",
+        "  setplot $keep",
+        f"  if qend > {vdd / 2}",
+        "    let high = middle",
+        "  else",
+        "    let low = middle",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "let aperture = (low + high)/2*1e12",
+        "echo \"aperture_ps = $&aperture\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def latch_aperture(run, vctrl):
+    log = run_ngspice(run, "aperture", aperture_deck(run, vctrl))
+    with open(log) as handle:
+        for line in handle:
+            if line.startswith("aperture_ps = "):
+                return float(line.split("=")[1]) * 1e-12
+    raise SimError(f"no aperture in {log}")
 
 
 def main():
@@ -81,24 +167,26 @@ def main():
     if len(ready) != 1:
         errors += len(ready) - 1
 
-    # zero of the ideal quantiser: a locked line-input edge less the mean event insertion delay
-    line_in = measure.crossings(time, measure.difference(wave["v(xtdc.xcore.xarray.line_p)"], wave["v(xtdc.xcore.xarray.line_n)"]),
-                                band=0.2 * vdd, after=RELEASE)
+    # insertion of each row, from its event pin to its row clock
     insertion = []
     for row, events in (("start", starts[1:]), ("stop", stops[1:])):
         clock = measure.crossings(time, wave[f"v(xtdc.xcore.row_{row})"], level=half, band=0.1 * vdd)
-        delays = []
-        for event in events:
-            after = [t for t in clock if event <= t < event + 1e-9]
-            if after:
-                delays.append(after[0] - event)
+        delays = [after[0] - event for event in events
+                  for after in [[t for t in clock if event <= t < event + 1e-9]] if after]
         if not delays:
             raise SimError(f"no {row} event reached its row")
         insertion.append(measure.mean(delays))
-    reference = [t for t in line_in if t < conversions[0][0]]
+        figure(f"insertion_{row}_ps", insertion[-1] * 1e12)
+
+    # code edge of the converter: tap 0 rising, seen through a latch's aperture and the mean insertion
+    tap0 = measure.crossings(time, measure.difference(wave[TAP0[0]], wave[TAP0[1]]), band=0.2 * vdd, after=RELEASE)
+    reference = [t for t in tap0 if t < MAIN_START]
     if not reference:
-        raise SimError("no line edge before the first conversion")
-    zero = reference[-1] - measure.mean(insertion)
+        raise SimError("no tap 0 edge before the first conversion")
+    vctrl = measure.level_at(time, wave["v(xtdc.xcore.vctrl)"], MAIN_START)
+    aperture = latch_aperture(run, vctrl)
+    figure("aperture_ps", aperture * 1e12)
+    zero = measure.code_zero(reference[-1], aperture, insertion)
 
     # codes at each valid pulse
     valid = measure.crossings(time, wave["v(valid)"], level=half, band=0.1 * vdd)
@@ -128,18 +216,20 @@ def main():
         _, value, over = found[0]
         error = measure.code_error(value, ideal)
         print(f"conversion {index}: interval {(stop - start) * 1e9:.2f} ns, code {value}, ideal {ideal}, "
-              f"error {error}, over {int(over)}", file=sys.stderr)
+              f"error {error}, over {int(over)}, start phase {measure.phase(start, zero, LSB):.2f} LSB, "
+              f"stop phase {measure.phase(stop, zero, LSB):.2f} LSB", file=sys.stderr)
         if abs(error) > 1 or over:
             errors += 1
         results.append(error)
 
     figure("function_errors", errors)
-    main_errors = results[:8]
+    main_count = len(MAIN_INTERVALS) + len(SECOND_INTERVALS)
+    main_errors = results[:main_count]
     if main_errors[0] is not None:
         figure("first_code_error_lsb", abs(main_errors[0]))
     if all(e is not None for e in main_errors):
         figure("code_error_lsb", max(abs(e) for e in main_errors))
-    step_errors = results[8:]
+    step_errors = results[main_count:]
     if all(e is not None for e in step_errors):
         figure("code_shift_lsb", max(abs(e) for e in step_errors))
 

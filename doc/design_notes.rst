@@ -135,6 +135,13 @@ that stop was lost. A code also leaves the logic 7.5 to 12.7 ns after its stop, 
 credited to the next stop. Stops are now at least 12.2 ns apart, and each valid pulse belongs to the
 latest stop at least 7 ns before it.
 
+The tdc run at ff_cold took 29.6 minutes of its 45 in one whole CI run and about 39 in another, and
+the extracted array will cost more. Seven of the eight intervals now hang on one start, with stops
+13.1 ns apart from 0.7 to 79.3 ns, and the eighth is a stop 5 ns after a second start near tap 31.
+The two supply-step codes are further stops of that second start. The lone stop comes 3.6 ns after
+ready at ss_hot, the latest corner, and the record ends at 261 ns instead of 298. The tdc run at ss_hot
+took 21 minutes on a loaded machine.
+
 d_cosim time reversals
 ----------------------
 
@@ -153,15 +160,29 @@ cancelling charge that the pump shares from its dump node, which sits 10 to 25 m
 ff_cold, through the large drain capacitance of the UP source. The dump holder is the next thing to fix.
 The row is pending at ff_cold.
 
-Ready before the loop has settled
----------------------------------
+Codes one and two LSB low at ss_hot
+-----------------------------------
 
-At ss_hot ready rose 112 ns after release, 11 ns before the first conversion of the tdc bench, while the
-loop was still settling towards lock (it is within 23 ps only from 94 ns on, and the wrap bin still read
-0.39 LSB over the next 25 ns). The first group's codes came out 1 LSB low and the 79.3 ns interval 2 LSB
-low. The lock window of the samplers (about 112 ps each side at ss_hot) is much wider than the error that
-the codes tolerate, so eight in-window cycles do not mean a settled loop. The codes and function rows
-are pending until ready waits for the loop to settle.
+The tdc bench read the first group of conversions at ss_hot one LSB low and the 79.3 ns interval two
+LSB low. This was first put down to ready rising before the loop had settled, but the dll record at
+ss_hot is within 8 ps of lock from 101 ns on and vctrl moves by 0.7 mV over the group, so the loop is
+not the cause. The same record was simulated again (tdc bench of the earlier schedule at ss_hot, with
+tap 0 saved) and read with the converter's own code edge as the quantiser's zero: tap 0's rising
+crossing, plus the latch aperture (-67 ps at the locked control, from a latch on a tap of the same
+corner), less the mean row clock insertion (316 and 320 ps). Two causes show.
+
+- The earlier zero, a line-input edge less the insertion, left out element 0's excess delay and the
+  latch aperture, and sat 0.25 LSB late against the converter's code edges. The 79.3 ns stop lay 0.01
+  LSB past a bin edge of that grid and 0.77 LSB into its bin on the converter's grid, so its ideal code
+  was one too high. Four of the ten codes at tt read 1 LSB off for the same reason.
+- The rest is the line's own INL. The wrap bin read +0.39 LSB at ss_hot (element 0 slower than the
+  others, less the phase error), so each of the 31 other bins is about 0.013 LSB short and tap 20
+  rises 0.25 LSB early. The group's start lay 0.27 LSB before tap 20's nominal edge, read one code
+  high, and every code of the group came out one low.
+
+On the converter's zero every code of that record is within 1 LSB. The bench now takes its zero that
+way, once for the whole record, and never from the codes. Matching element 0 to the others and the
+phase error target of 12 ps take the wrap bin, and this INL with it, below 0.2 LSB.
 
 Control logic
 -------------

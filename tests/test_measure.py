@@ -145,6 +145,39 @@ def test_ideal_code_wraps_at_the_range():
     assert measure.ideal_code(0.0, 1030.5 * LSB, 0.0, LSB) == 6
 
 
+def test_code_zero_leads_the_tap_by_aperture_and_insertion():
+    zero = measure.code_zero(100e-12, -40e-12, [300e-12, 340e-12])
+    assert zero == pytest.approx(100e-12 - 40e-12 - 320e-12, abs=1e-18)
+
+
+def test_code_zero_follows_the_sign_of_the_aperture():
+    early = measure.code_zero(0.0, -30e-12, [0.0])
+    late = measure.code_zero(0.0, 30e-12, [0.0])
+    assert late - early == pytest.approx(60e-12, abs=1e-18)
+
+
+def test_code_zero_needs_an_insertion():
+    with pytest.raises(measure.MeasureError):
+        measure.code_zero(0.0, 0.0, [])
+
+
+def test_a_code_edge_at_the_zero_steps_the_ideal_code():
+    zero = measure.code_zero(1e-9, -43e-12, [330e-12, 330e-12])
+    assert measure.ideal_code(zero - 1e-15, zero + 5.5 * LSB, zero, LSB) == 6
+    assert measure.ideal_code(zero + 1e-15, zero + 5.5 * LSB, zero, LSB) == 5
+
+
+def test_phase_within_a_bin():
+    assert measure.phase(2.25 * LSB, 0.0, LSB) == pytest.approx(0.25)
+    assert measure.phase(2.25 * LSB, 0.5 * LSB, LSB) == pytest.approx(0.75)
+    assert measure.phase(-0.25 * LSB, 0.0, LSB) == pytest.approx(0.75)
+
+
+def test_phase_rejects_a_bad_bin():
+    with pytest.raises(measure.MeasureError):
+        measure.phase(1e-9, 0.0, 0.0)
+
+
 def test_code_error_is_circular_and_signed():
     assert measure.code_error(12, 10) == 2
     assert measure.code_error(10, 12) == -2
