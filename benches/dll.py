@@ -1,5 +1,6 @@
 """dll bench: lock from power-down release, then the locked line's phase error and DNL."""
 
+import os
 import sys
 
 import measure
@@ -7,11 +8,19 @@ from puftick_sim import LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, m
 
 RELEASE = 2e-9
 MEASURED_CYCLES = 10
-MEASURE_END = 122e-9
-START_EVENT = 124.02e-9
-STOP_EVENT = 125.33e-9
-STOP_TIME = 130e-9
 LOCK_LIMIT = 23e-12
+
+# The measured cycles start at 132 ns, when the slowest lock (ss_hot, loop gain 0.18)
+# has come within about 2 ps of its settled error. The events keep their phase to
+# the reference.
+MEASURE_END = 157e-9
+START_EVENT = 159.02e-9
+STOP_EVENT = 160.33e-9
+STOP_TIME = 165e-9
+
+# rms decision offset of one latch, the latch_offset row's limit
+# It is drawn for each latch of a mismatch sample, never simulated in this bench.
+LATCH_OFFSET_SIGMA = 3.5e-12
 
 
 def tap_node(k, side):
@@ -24,7 +33,8 @@ def deck(run):
     stop = " ".join(f"therm_stop{k}" for k in range(TAPS))
     taps = " ".join(f"v({tap_node(k, 'p')}) v({tap_node(k, 'n')})" for k in range(TAPS))
     saved = (f"v(xcore.xarray.line_p) v(xcore.xarray.line_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
-             "v(xcore.row_start) v(xcore.row_stop) v(lock_a) v(lock_b)")
+             "v(xcore.row_start) v(xcore.row_stop) v(lock_a) v(lock_b) "
+             "v(xcore.refd_p) v(xcore.refd_n) v(xcore.fb_p) v(xcore.fb_n)")
     return "\n".join([
         "* puftick dll bench",
         run.includes("puftick_array", "puftick_core"),
@@ -56,6 +66,26 @@ def deck(run):
     ])
 
 
+def lock_readings(time, wave, refd, feedback, vdd):
+    """Error at the pfd of each feedback edge, and whether both samplers read it in window.
+
+    Each sampler's register takes its latch's decision at the falling edge of its own
+    clock and holds it for a period, so it is read 0.85 of a period after the rising edge.
+    """
+    errors = []
+    readings = []
+    for edge in feedback:
+        reference = min(refd, key=lambda t: abs(t - edge))
+        late = max(edge, reference) + 0.85 * PERIOD
+        if late > time[-1]:
+            break
+        lock_a = measure.level_at(time, wave["v(lock_a)"], reference + 0.85 * PERIOD)
+        lock_b = measure.level_at(time, wave["v(lock_b)"], edge + 0.85 * PERIOD)
+        errors.append(edge - reference)
+        readings.append(lock_a > vdd / 2 and lock_b > vdd / 2)
+    return errors, readings
+
+
 def main():
     run = Run()
     run_ngspice(run, "dll", deck(run))
@@ -78,6 +108,7 @@ def main():
     failed = []
 
     figure("phase_error_ps", abs(measured[-1][1]) * 1e12)
+    figure("settle_ps", measure.settle_spread([e for _, e in measured]) * 1e12)
 
     try:
         index = measure.settle_index([e for _, e in pairs], LOCK_LIMIT)
@@ -92,6 +123,18 @@ def main():
     except measure.MeasureError as error:
         failed.append(f"loop_gain: {error}")
 
+    # lock window, from the cycles of the approach that the samplers read in and out of it
+    refd = edges("v(xcore.refd_p)", "v(xcore.refd_n)")
+    feedback = edges("v(xcore.fb_p)", "v(xcore.fb_n)")
+    pfd_errors, in_window = lock_readings(time, wave, refd, feedback, vdd)
+    pfd_settled = measure.mean([e for e, t in zip(pfd_errors, feedback) if measured[0][0] <= t <= MEASURE_END])
+    margins = measure.window_margins(pfd_errors, in_window, pfd_settled)
+    if not margins:
+        raise SimError("the approach never left the lock window, so no edge of it was seen")
+    for side, margin in sorted(margins.items()):
+        figure(f"window_margin_{side}_ps", margin * 1e12)
+    figure("window_margin_ps", min(margins.values()) * 1e12)
+
     # arrival of each row clock, relative to its event pin
     # The schematic's spine is one node, so every latch of a row sees the same arrival. The
     # spread along the spine is the evin bench's row_clk_skew_ps until the array is extracted.
@@ -102,9 +145,19 @@ def main():
             raise SimError(f"the {row} row clock never rose")
         arrivals[row] = [clock[0] - event] * TAPS
 
+    # random decision offsets, only in a mismatch sample
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    offsets = {"start": [0.0] * TAPS, "stop": [0.0] * TAPS}
+    if seed:
+        drawn = measure.latch_offsets(int(seed), 2 * TAPS, LATCH_OFFSET_SIGMA)
+        offsets = {"start": drawn[:TAPS], "stop": drawn[TAPS:]}
+
     # bins of the measured periods
     bins = []
+    inner = []
     wrap = []
+    latch_terms = []
+    excess = []
     for entry, _ in measured:
         period_edges = []
         for k in range(TAPS):
@@ -117,17 +170,24 @@ def main():
         following = [t for t in taps[0] if abs(t - period_edges[0] - PERIOD) < PERIOD / 4]
         if not following:
             raise SimError("no following period")
+        excess.append(measure.first_excess(measure.element_delays(entry, period_edges)))
         for row in ("start", "stop"):
-            values = measure.dnl(period_edges, following[0], arrivals[row])
+            plain = measure.dnl(period_edges, following[0], arrivals[row])
+            values = measure.dnl(period_edges, following[0], arrivals[row], offsets[row])
             bins.extend(values)
+            inner.extend(values[:-1])
             wrap.append(values[-1])
+            latch_terms.extend(v - p for v, p in zip(values, plain))
     figure("dnl_lsb", abs(measure.worst(bins)))
+    figure("dnl_inner_lsb", abs(measure.worst(inner)))
     figure("wrap_bin_lsb", measure.worst(wrap))
+    figure("latch_dnl_lsb", abs(measure.worst(latch_terms)))
+    figure("element0_excess_ps", measure.mean(excess) * 1e12)
 
     # dump node against vctrl over the measured cycles
     first = measured[0][0]
-    offsets = [d - c for t, d, c in zip(time, wave["v(xcore.xcp.dump)"], wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]
-    figure("dump_offset_mv", abs(measure.mean(offsets)) * 1e3)
+    dump = [d - c for t, d, c in zip(time, wave["v(xcore.xcp.dump)"], wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]
+    figure("dump_offset_mv", abs(measure.mean(dump)) * 1e3)
     figure("vctrl_lock_v", measure.mean([c for t, c in zip(time, wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]))
 
     for line in failed:

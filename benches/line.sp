@@ -75,6 +75,57 @@ meas tran fall_out when v(tap2_p)=v(tap2_n) fall=2
 let d = ((rise_out - rise_in) + (fall_out - fall_in))/2*1e12
 set fast_held = "$&d"
 
+* lock point, control for a 78.125 ps element by secant steps on the inverse delay
+* The starting points are the cp bench's, which keep the chain switching at every corner.
+let n = 0
+let va = 0
+let vb = 0
+let ga = 0
+let gb = 0
+let vnext = 0
+while n lt 7
+  if n = 0
+    let vnext = 0.76
+  end
+  if n = 1
+    let vnext = 0.66
+  end
+  if n gt 1
+    let vnext = vb
+    if abs(gb - ga) gt 1e6
+      let vnext = vb - gb*(vb - va)/(gb - ga)
+    end
+  end
+  set vcs = "$&vnext"
+  alterparam vc = $vcs
+  alterparam held = 0
+  reset
+  tran 2p 5.6n
+  meas tran rise_in when v(tap1_p)=v(tap1_n) rise=2
+  meas tran rise_out when v(tap2_p)=v(tap2_n) rise=2
+  meas tran fall_in when v(tap1_p)=v(tap1_n) fall=2
+  meas tran fall_out when v(tap2_p)=v(tap2_n) fall=2
+  let dnew = ((rise_out - rise_in) + (fall_out - fall_in))/2
+  let va = vb
+  let ga = gb
+  let vb = vnext
+  let gb = 1/dnew - 1/78.125e-12
+  let n = n + 1
+end
+let d = dnew*1e12
+set lock_precharged = "$&d"
+set lock_vc = "$&vb"
+
+alterparam held = 1
+reset
+tran 2p 5.6n
+meas tran rise_in when v(tap1_p)=v(tap1_n) rise=2
+meas tran rise_out when v(tap2_p)=v(tap2_n) rise=2
+meas tran fall_in when v(tap1_p)=v(tap1_n) fall=2
+meas tran fall_out when v(tap2_p)=v(tap2_n) fall=2
+let d = ((rise_out - rise_in) + (fall_out - fall_in))/2*1e12
+set lock_held = "$&d"
+
 * slowest control
 * The delay here runs from about 2 ns (fast, cold) to about 400 ns (slow, cold), so a
 * coarse run finds it and the measured runs take their period and step from it. Steps
@@ -117,11 +168,16 @@ set slow_held = "$&d"
 let shift_fast = abs($fast_held/$fast_precharged - 1)*100
 let shift_slow = abs($slow_held/$slow_precharged - 1)*100
 let shift = max(shift_fast, shift_slow)
+let shift_lock = abs($lock_held/$lock_precharged - 1)*100
 echo "delay_min_ps = $fast_precharged"
 echo "delay_max_ps = $slow_precharged"
 echo "delay_min_held_ps = $fast_held"
 echo "delay_max_held_ps = $slow_held"
 echo "held_shift_pct = $&shift"
+echo "lock_control_v = $lock_vc"
+echo "delay_lock_ps = $lock_precharged"
+echo "delay_lock_held_ps = $lock_held"
+echo "held_shift_lock_pct = $&shift_lock"
 .endc
 
 .end

@@ -1,6 +1,7 @@
 """Measurements of the puftick benches: edges, phase error, loop gain, DNL and codes."""
 
 import math
+import random
 
 
 class MeasureError(ValueError):
@@ -73,26 +74,79 @@ def settle_index(errors, limit):
     return index
 
 
-def dnl(tap_edges, next_first_edge, arrivals=None):
+def dnl(tap_edges, next_first_edge, arrivals=None, offsets=None):
     """DNL of each bin in LSB, the last bin closing on the next period's first tap.
 
     tap_edges are the rising crossings of the taps in one period. A latch whose
     clock arrives late by d samples its tap d early, so its code edge moves by -d.
+    A latch that needs its tap risen o before it reads high moves its code edge by +o.
     """
     count = len(tap_edges)
     if count < 2:
         raise MeasureError("too few taps")
     if arrivals is None:
         arrivals = [0.0] * count
-    if len(arrivals) != count:
-        raise MeasureError("one arrival for each tap is needed")
-    edges = [t - d for t, d in zip(tap_edges, arrivals)]
-    closing = next_first_edge - arrivals[0]
+    if offsets is None:
+        offsets = [0.0] * count
+    if len(arrivals) != count or len(offsets) != count:
+        raise MeasureError("one arrival and one offset for each tap are needed")
+    edges = [t - d + o for t, d, o in zip(tap_edges, arrivals, offsets)]
+    closing = next_first_edge - arrivals[0] + offsets[0]
     bins = [edges[k + 1] - edges[k] for k in range(count - 1)] + [closing - edges[-1]]
     lsb = (closing - edges[0]) / count
     if lsb <= 0.0:
         raise MeasureError("taps out of order")
     return [width / lsb - 1.0 for width in bins]
+
+
+def element_delays(line_edge, tap_edges):
+    """Delay of each element: line input to tap 0, then tap to tap."""
+    edges = [line_edge] + list(tap_edges)
+    delays = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if len(delays) < 2 or min(delays) <= 0.0:
+        raise MeasureError("taps out of order")
+    return delays
+
+
+def first_excess(delays):
+    """Element 0's delay less the mean of the others."""
+    if len(delays) < 2:
+        raise MeasureError("too few elements")
+    return delays[0] - mean(delays[1:])
+
+
+def latch_offsets(seed, count, sigma):
+    """Decision offsets drawn for count latches, repeatable for one seed."""
+    if seed is None or sigma < 0.0:
+        raise MeasureError("a seed and a non-negative sigma are needed")
+    draw = random.Random(seed)
+    return [draw.gauss(0.0, sigma) for _ in range(count)]
+
+
+def settle_spread(errors):
+    """Largest departure of an error from the mean of all of them."""
+    middle = mean(errors)
+    return max(abs(e - middle) for e in errors)
+
+
+def window_margins(errors, in_window, settled):
+    """Smallest distance from the settled error to the lock window's edge, for each side seen.
+
+    A side is seen when some cycle read out of window on it. Its edge lies between the
+    nearest such error and the farthest error read in window short of it, so the latter
+    distance is the margin given. Early is the feedback ahead of the reference.
+    """
+    if len(errors) != len(in_window):
+        raise MeasureError("one reading for each error is needed")
+    margins = {}
+    for side, sign in (("early", -1.0), ("late", 1.0)):
+        outside = [sign * (e - settled) for e, ok in zip(errors, in_window) if not ok and sign * (e - settled) > 0.0]
+        if not outside:
+            continue
+        edge = min(outside)
+        inside = [sign * (e - settled) for e, ok in zip(errors, in_window) if ok and 0.0 < sign * (e - settled) < edge]
+        margins[side] = max(inside, default=0.0)
+    return margins
 
 
 def worst(values):

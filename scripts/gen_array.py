@@ -10,6 +10,19 @@ TAP_WIRE_FF = 2.0
 REF_WIRE_FF = 20.0
 SPINE_FF_PER_COLUMN = 0.8
 
+# width of a latch's input device, puftick_latch xip
+LATCH_INPUT_UM = 0.4
+
+
+def tap_load(node):
+    """Stands in for the two latches and the wire of a tap."""
+    return [
+        f"xload_{node}_p vss {node}_p vss vss sg13_lv_nmos w={2 * LATCH_INPUT_UM}u l=0.13u ; two latch input gates",
+        f"xload_{node}_n vss {node}_n vss vss sg13_lv_nmos w={2 * LATCH_INPUT_UM}u l=0.13u ; as xload_{node}_p",
+        f"c{node}_p {node}_p vss {TAP_WIRE_FF}f",
+        f"c{node}_n {node}_n vss {TAP_WIRE_FF}f",
+    ]
+
 
 def netlist():
     therm_start = " ".join(f"therm_start{k}" for k in range(TAPS))
@@ -26,12 +39,14 @@ def netlist():
         f"cref_n ref_n vss {REF_WIRE_FF}f",
         "",
         "* dummies at the input end",
-        "* The first shapes the reference like a tap, and the second copies the last dummy",
-        "* so that the pfd's two inputs come through equal elements from equal edges.",
+        "* Two dummies share the reference, one for the line and one for the pfd, and each",
+        "* output carries one element, a latch pair's input load and wire like a tap, so that",
+        "* element 0 and the pfd's reference dummy see tap edges.",
         "xdummy_in ref_p ref_n line_p line_n vbp vbn vdd vss puftick_element",
-        "xdummy_ref line_p line_n refd_p refd_n vbp vbn vdd vss puftick_element",
-        f"cline_p line_p vss {TAP_WIRE_FF}f",
-        f"cline_n line_n vss {TAP_WIRE_FF}f",
+        "xdummy_in_pfd ref_p ref_n pfdin_p pfdin_n vbp vbn vdd vss puftick_element",
+        "xdummy_ref pfdin_p pfdin_n refd_p refd_n vbp vbn vdd vss puftick_element",
+        *tap_load("line"),
+        *tap_load("pfdin"),
         "",
     ]
     for k in range(TAPS):

@@ -118,6 +118,142 @@ def test_dnl_rejects_missing_arrivals():
         measure.dnl([1.0, 2.0, 3.0], 4.0, [0.0])
 
 
+def test_late_latch_moves_its_edge_late():
+    edges = [(k + 1) * LSB for k in range(32)]
+    offsets = [0.0] * 32
+    offsets[10] = 0.2 * LSB
+    values = measure.dnl(edges, edges[0] + PERIOD, offsets=offsets)
+    assert values[9] == pytest.approx(0.2, abs=1e-9)
+    assert values[10] == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_latch_zero_offset_closes_the_wrap_bin():
+    edges = [(k + 1) * LSB for k in range(32)]
+    offsets = [0.0] * 32
+    offsets[0] = 0.1 * LSB
+    values = measure.dnl(edges, edges[0] + PERIOD, offsets=offsets)
+    assert values[0] == pytest.approx(-0.1, abs=1e-9)
+    assert values[-1] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_offset_cancels_a_late_clock():
+    edges = [(k + 1) * LSB for k in range(32)]
+    shift = [0.0] * 32
+    shift[7] = 0.25 * LSB
+    values = measure.dnl(edges, edges[0] + PERIOD, shift, shift)
+    assert max(abs(v) for v in values) < 1e-9
+
+
+def test_dnl_rejects_missing_offsets():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl([1.0, 2.0, 3.0], 4.0, None, [0.0, 0.0])
+
+
+# line ends
+
+def test_element_delays_start_at_the_line_input():
+    delays = measure.element_delays(0.0, [85e-12, 160e-12, 240e-12])
+    assert delays == pytest.approx([85e-12, 75e-12, 80e-12])
+
+
+def test_element_delays_reject_taps_out_of_order():
+    with pytest.raises(measure.MeasureError):
+        measure.element_delays(0.0, [80e-12, 70e-12, 150e-12])
+
+
+def test_first_excess_is_signed():
+    assert measure.first_excess([86e-12, 78e-12, 76e-12]) == pytest.approx(9e-12)
+    assert measure.first_excess([70e-12, 78e-12, 76e-12]) == pytest.approx(-7e-12)
+
+
+def test_first_excess_needs_two_elements():
+    with pytest.raises(measure.MeasureError):
+        measure.first_excess([80e-12])
+
+
+# latch offsets
+
+def test_latch_offsets_repeat_for_a_seed():
+    assert measure.latch_offsets(3, 64, 3e-12) == measure.latch_offsets(3, 64, 3e-12)
+    assert measure.latch_offsets(3, 64, 3e-12) != measure.latch_offsets(4, 64, 3e-12)
+
+
+def test_latch_offsets_have_their_sigma():
+    values = measure.latch_offsets(1, 20000, 3e-12)
+    spread = math.sqrt(sum(v * v for v in values) / len(values))
+    assert spread == pytest.approx(3e-12, rel=0.03)
+    assert abs(measure.mean(values)) < 0.1e-12
+
+
+def test_latch_offsets_need_a_seed():
+    with pytest.raises(measure.MeasureError):
+        measure.latch_offsets(None, 64, 3e-12)
+
+
+# settling and the lock window
+
+def test_settle_spread_of_a_drift():
+    assert measure.settle_spread([-16e-12, -15e-12, -14e-12, -13e-12]) == pytest.approx(1.5e-12)
+    assert measure.settle_spread([-13e-12, -14e-12, -15e-12, -16e-12]) == pytest.approx(1.5e-12)
+
+
+def test_settle_spread_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_spread([])
+
+
+def approach(start, gain, window, settled=0.0, count=40):
+    errors = [settled + start * (1 - gain) ** n for n in range(count)]
+    return errors, [-window[0] < e < window[1] for e in errors]
+
+
+def test_window_margin_of_an_approach_from_early():
+    errors, readings = approach(-400e-12, 0.2, (100e-12, 100e-12), settled=-10e-12)
+    margins = measure.window_margins(errors, readings, -10e-12)
+    assert list(margins) == ["early"]
+    # in window first at -10 - 400 * 0.8^7 = -93.9 ps, out at -10 - 400 * 0.8^6 = -114.9 ps
+    assert margins["early"] == pytest.approx(83.9e-12, abs=0.1e-12)
+
+
+def test_window_margin_of_an_overshoot_sees_both_sides():
+    errors = [-300e-12, -150e-12, 140e-12, 200e-12, 60e-12, -40e-12, -10e-12, 0.0, 0.0]
+    readings = [-80e-12 < e < 120e-12 for e in errors]
+    margins = measure.window_margins(errors, readings, 0.0)
+    assert margins["early"] == pytest.approx(40e-12)
+    assert margins["late"] == pytest.approx(60e-12)
+
+
+def test_window_margin_ignores_readings_beyond_the_nearest_outside():
+    errors = [-200e-12, -120e-12, -90e-12, -150e-12, -30e-12, 0.0]
+    readings = [False, True, False, True, True, True]
+    margins = measure.window_margins(errors, readings, 0.0)
+    assert margins["early"] == pytest.approx(30e-12)
+
+
+def test_window_margin_with_nothing_outside_is_empty():
+    assert measure.window_margins([-10e-12, 0.0], [True, True], 0.0) == {}
+
+
+def test_window_margin_rejects_unequal_readings():
+    with pytest.raises(measure.MeasureError):
+        measure.window_margins([0.0, 1e-12], [True], 0.0)
+
+
+def test_lock_readings_pair_each_feedback_edge():
+    import dll
+    step = 10e-12
+    time = [n * step for n in range(int(12e-9 / step))]
+    refd = [1e-9 + n * PERIOD for n in range(5)]
+    feedback = [t - 150e-12 for t in refd[:2]] + [t - 20e-12 for t in refd[2:]]
+    # each register changes half a period after its own edge
+    def register(edges, levels):
+        return [next((lv for e, lv in reversed(list(zip(edges, levels))) if t >= e + PERIOD / 2), 0.0) for t in time]
+    wave = {"v(lock_a)": register(refd, [1.2] * 5), "v(lock_b)": register(feedback, [0.0, 0.0, 1.2, 1.2, 1.2])}
+    errors, readings = dll.lock_readings(time, wave, refd, feedback, 1.2)
+    assert errors == pytest.approx([-150e-12, -150e-12, -20e-12, -20e-12])
+    assert readings == [False, False, True, True]
+
+
 # picking a worst
 
 def test_worst_keeps_sign_in_both_orders():
