@@ -131,9 +131,10 @@ def main():
     margins = measure.window_margins(pfd_errors, in_window, pfd_settled)
     if not margins:
         raise SimError("the approach never left the lock window, so no edge of it was seen")
-    for side, margin in sorted(margins.items()):
-        figure(f"window_margin_{side}_ps", margin * 1e12)
-    figure("window_margin_ps", min(margins.values()) * 1e12)
+    for side, (inside, outside) in sorted(margins.items()):
+        figure(f"window_margin_{side}_ps", inside * 1e12)
+        figure(f"window_outside_{side}_ps", outside * 1e12)
+    figure("window_margin_ps", min(inside for inside, _ in margins.values()) * 1e12)
 
     # arrival of each row clock, relative to its event pin
     # The schematic's spine is one node, so every latch of a row sees the same arrival. The

@@ -77,13 +77,20 @@ set fast_held = "$&d"
 
 * lock point, control for a 78.125 ps element by secant steps on the inverse delay
 * The starting points are the cp bench's, which keep the chain switching at every corner.
+* The inverse delay bends over at high control, so an unlimited first step from there
+* reached 0.39 V at tt, where the element takes longer than half a period. Steps are held
+* to 50 mV.
+* The search keeps its vectors in a plot of its own, because every tran makes a new current plot.
+setplot new
+set keep = $curplot
 let n = 0
 let va = 0
 let vb = 0
 let ga = 0
 let gb = 0
 let vnext = 0
-while n lt 7
+let dnew = 0
+while n lt 9
   if n = 0
     let vnext = 0.76
   end
@@ -95,6 +102,12 @@ while n lt 7
     if abs(gb - ga) gt 1e6
       let vnext = vb - gb*(vb - va)/(gb - ga)
     end
+    if vnext lt vb - 0.05
+      let vnext = vb - 0.05
+    end
+    if vnext gt vb + 0.05
+      let vnext = vb + 0.05
+    end
   end
   set vcs = "$&vnext"
   alterparam vc = $vcs
@@ -105,7 +118,8 @@ while n lt 7
   meas tran rise_out when v(tap2_p)=v(tap2_n) rise=2
   meas tran fall_in when v(tap1_p)=v(tap1_n) fall=2
   meas tran fall_out when v(tap2_p)=v(tap2_n) fall=2
-  let dnew = ((rise_out - rise_in) + (fall_out - fall_in))/2
+  let {$keep}.dnew = ((rise_out - rise_in) + (fall_out - fall_in))/2
+  setplot $keep
   let va = vb
   let ga = gb
   let vb = vnext

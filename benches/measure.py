@@ -130,11 +130,12 @@ def settle_spread(errors):
 
 
 def window_margins(errors, in_window, settled):
-    """Smallest distance from the settled error to the lock window's edge, for each side seen.
+    """Bounds on the distance from the settled error to the lock window's edge, for each side seen.
 
-    A side is seen when some cycle read out of window on it. Its edge lies between the
-    nearest such error and the farthest error read in window short of it, so the latter
-    distance is the margin given. Early is the feedback ahead of the reference.
+    A side is seen when some cycle read out of window on it. Its edge lies beyond the
+    farthest error read in window short of the nearest such error, and within that
+    nearest one, so each side gives (inside, outside) distances. Early is the feedback
+    ahead of the reference.
     """
     if len(errors) != len(in_window):
         raise MeasureError("one reading for each error is needed")
@@ -145,7 +146,7 @@ def window_margins(errors, in_window, settled):
             continue
         edge = min(outside)
         inside = [sign * (e - settled) for e, ok in zip(errors, in_window) if ok and 0.0 < sign * (e - settled) < edge]
-        margins[side] = max(inside, default=0.0)
+        margins[side] = (max(inside, default=0.0), edge)
     return margins
 
 

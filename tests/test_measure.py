@@ -212,22 +212,22 @@ def test_window_margin_of_an_approach_from_early():
     margins = measure.window_margins(errors, readings, -10e-12)
     assert list(margins) == ["early"]
     # in window first at -10 - 400 * 0.8^7 = -93.9 ps, out at -10 - 400 * 0.8^6 = -114.9 ps
-    assert margins["early"] == pytest.approx(83.9e-12, abs=0.1e-12)
+    assert margins["early"] == pytest.approx((83.9e-12, 104.9e-12), abs=0.1e-12)
 
 
 def test_window_margin_of_an_overshoot_sees_both_sides():
     errors = [-300e-12, -150e-12, 140e-12, 200e-12, 60e-12, -40e-12, -10e-12, 0.0, 0.0]
     readings = [-80e-12 < e < 120e-12 for e in errors]
     margins = measure.window_margins(errors, readings, 0.0)
-    assert margins["early"] == pytest.approx(40e-12)
-    assert margins["late"] == pytest.approx(60e-12)
+    assert margins["early"] == pytest.approx((40e-12, 150e-12))
+    assert margins["late"] == pytest.approx((60e-12, 140e-12))
 
 
 def test_window_margin_ignores_readings_beyond_the_nearest_outside():
     errors = [-200e-12, -120e-12, -90e-12, -150e-12, -30e-12, 0.0]
     readings = [False, True, False, True, True, True]
     margins = measure.window_margins(errors, readings, 0.0)
-    assert margins["early"] == pytest.approx(30e-12)
+    assert margins["early"] == pytest.approx((30e-12, 90e-12))
 
 
 def test_window_margin_with_nothing_outside_is_empty():
