@@ -10,9 +10,8 @@ RELEASE = 2e-9
 MEASURED_CYCLES = 10
 LOCK_LIMIT = 23e-12
 
-# The measured cycles start at 132 ns, when the slowest lock (ss_hot, loop gain 0.18)
-# has come within about 2 ps of its settled error. The events keep their phase to
-# the reference.
+# The measured cycles start at 132 ns, about 20 ns after the slowest lock (ss_hot) has
+# come within 2 ps of its settled error. The events keep their phase to the reference.
 MEASURE_END = 157e-9
 START_EVENT = 159.02e-9
 STOP_EVENT = 160.33e-9
@@ -20,7 +19,7 @@ STOP_TIME = 165e-9
 
 # rms decision offset of one latch, the latch_offset row's limit
 # It is drawn for each latch of a mismatch sample, never simulated in this bench.
-LATCH_OFFSET_SIGMA = 3.5e-12
+LATCH_OFFSET_SIGMA = 3.0e-12
 
 
 def tap_node(k, side):
