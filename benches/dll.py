@@ -10,8 +10,10 @@ RELEASE = 2e-9
 MEASURED_CYCLES = 10
 LOCK_LIMIT = 23e-12
 
-# The measured cycles start at 132 ns, about 20 ns after the slowest lock (ss_hot) has
-# come within 2 ps of its settled error. The events keep their phase to the reference.
+# The measured cycles run from 132 to 157 ns. The slowest lock (ss_hot) comes within 5 ps
+# of its settled error at 111 ns, and the pump's dump node, which settles over about 30 ns
+# after lock, still moves the error by about 2 ps across them. The events keep their
+# phase to the reference.
 MEASURE_END = 157e-9
 START_EVENT = 159.02e-9
 STOP_EVENT = 160.33e-9
