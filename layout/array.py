@@ -19,11 +19,13 @@ HALF = PITCH / 2
 TAP_X = 0.6
 LATCH_Y = 9.4
 PAD_X = 2.93
-HOP_N_Y = 2.0
+HOP_N_Y = 2.3
 HOP_P_Y = -2.0
 HOP_P_FAR_Y = -3.0
-HOP_P_TURN = 1.1
-RAIL_X = 1.6
+HOP_P_TURN = 1.6
+WIRE_X = 1.0
+RAIL_X = 2.2
+LATCH_VDD_X = 1.6
 SPINE_Y = (2.75, 3.15)
 INV_Y = 7.35
 INV_X = -1.55
@@ -269,10 +271,10 @@ def draw_latch_half():
     via(cell, OUTER_PAD, 2.95, "m1", "m2")
 
     # supply of the load and precharge devices
-    box(cell, "m1", -RAIL_X - 0.145, 5.35, STACK_RIGHT, 5.835)
-    via(cell, -RAIL_X, 5.73, "m1", "m2")
-    wire(cell, "m2", -RAIL_X, 5.73, -RAIL_X, INV_Y)
-    via(cell, -RAIL_X, INV_Y, "m1", "m2")
+    box(cell, "m1", -LATCH_VDD_X - 0.145, 5.35, STACK_RIGHT, 5.835)
+    via(cell, -LATCH_VDD_X, 5.73, "m1", "m2")
+    wire(cell, "m2", -LATCH_VDD_X, 5.73, -LATCH_VDD_X, INV_Y)
+    via(cell, -LATCH_VDD_X, INV_Y, "m1", "m2")
 
     # output node up to the precharge drain
     box(cell, "m1", STACK_RIGHT - 0.3, 6.36, STACK_RIGHT, 6.69)
@@ -328,20 +330,28 @@ def draw_column(element, latch, with_latches):
     name = "puftick_column" if with_latches else "puftick_dummy"
     cell = layout.create_cell(name)
     place(cell, element.cell_index(), 0, 0)
+
+    # tap pair, spread away from the shield between the element and the latches
     reach = LATCH_Y + 1.505
-    for x in (-TAP_X, TAP_X):
-        wire(cell, "m3", x, -reach, x, reach)
+    for sign in (-1, 1):
+        wire(cell, "m3", sign * WIRE_X, -reach, sign * WIRE_X, -1.6)
+        wire(cell, "m3", sign * WIRE_X, 1.6, sign * WIRE_X, reach)
+        for y in (-1.6, 1.6):
+            wire(cell, "m3", sign * TAP_X, y, sign * WIRE_X, y)
+        for y in (-reach, reach):
+            wire(cell, "m3", sign * TAP_X, y, sign * WIRE_X, y, width=0.3)
     wire(cell, "m3", 0, -LATCH_Y - 0.39, 0, LATCH_Y + 0.39)
     via(cell, 0, -5.01, "m2", "m3")
+
     if with_latches:
         place(cell, latch.cell_index(), 0, LATCH_Y)
         place(cell, latch.cell_index(), 0, -LATCH_Y, mirror=True)
+        top = LATCH_Y + INV_Y + 3.78
         for sign in (1, -1):
             via(cell, 0, sign * (LATCH_Y + 0.39), "m1", "m3")
             via(cell, -RAIL_X, sign * (LATCH_Y + 0.39), "m1", "m3")
-            via(cell, -RAIL_X, sign * (LATCH_Y + INV_Y + 3.78), "m1", "m3")
-            via(cell, RAIL_X, sign * (LATCH_Y + INV_Y), "m2", "m3")
-        top = LATCH_Y + INV_Y + 3.78
+            via(cell, -RAIL_X, sign * top, "m1", "m3")
+            via(cell, RAIL_X, sign * (LATCH_Y + INV_Y), "m1", "m3")
         wire(cell, "m3", -RAIL_X, -top, -RAIL_X, top)
         wire(cell, "m3", RAIL_X, -LATCH_Y - INV_Y, RAIL_X, LATCH_Y + INV_Y)
         via(cell, RAIL_X, 7.1, "m2", "m3")
@@ -350,20 +360,17 @@ def draw_column(element, latch, with_latches):
 
 
 def hop(cell, x, source_x, first=False):
-    # element inputs from the previous column's taps; the in_n path is stretched to the
-    # in_p path's length because the two cross over between columns
+    # element inputs from the previous column's taps, crossing over between the columns
     p_turn = x - HOP_P_TURN
-    wire(cell, "m4", source_x - TAP_X, HOP_P_FAR_Y, p_turn, HOP_P_FAR_Y)
+    wire(cell, "m4", source_x - WIRE_X, HOP_P_FAR_Y, p_turn, HOP_P_FAR_Y)
     wire(cell, "m4", p_turn, HOP_P_FAR_Y, p_turn, HOP_P_Y)
     wire(cell, "m4", p_turn, HOP_P_Y, x + PAD_X, HOP_P_Y)
     wire(cell, "m4", x + PAD_X, HOP_P_Y, x + PAD_X, 0)
-    wire(cell, "m4", source_x + TAP_X, HOP_N_Y, x - PAD_X, HOP_N_Y)
-    p_length = (p_turn - source_x + TAP_X) + (HOP_P_Y - HOP_P_FAR_Y) + (x + PAD_X - p_turn) + abs(HOP_P_Y)
-    n_length = (x - PAD_X - source_x - TAP_X)
-    wire(cell, "m4", x - PAD_X, 0, x - PAD_X, p_length - n_length)
+    wire(cell, "m4", source_x + WIRE_X, HOP_N_Y, x - PAD_X, HOP_N_Y)
+    wire(cell, "m4", x - PAD_X, 0, x - PAD_X, HOP_N_Y)
     if not first:
-        via(cell, source_x - TAP_X, HOP_P_FAR_Y, "m3", "m4")
-        via(cell, source_x + TAP_X, HOP_N_Y, "m3", "m4")
+        via(cell, source_x - WIRE_X, HOP_P_FAR_Y, "m3", "m4")
+        via(cell, source_x + WIRE_X, HOP_N_Y, "m3", "m4")
 
 
 def draw_array(path, columns=35):
@@ -379,8 +386,8 @@ def draw_array(path, columns=35):
 
     # reference pair enters at the input end
     entry = left - 2.5
-    hop(top, xs[0], entry + TAP_X, first=True)
-    wire(top, "m4", entry, HOP_N_Y, entry + 2 * TAP_X, HOP_N_Y)
+    hop(top, xs[0], entry + WIRE_X, first=True)
+    wire(top, "m4", entry, HOP_N_Y, entry + 2 * WIRE_X, HOP_N_Y)
     label(top, "m4", "ref_p", entry, HOP_P_FAR_Y)
     label(top, "m4", "ref_n", entry, HOP_N_Y)
     for k in range(1, columns):
@@ -416,6 +423,7 @@ def draw_array(path, columns=35):
     for x in (xs[1], xs[-1]):
         for sign in (-1, 1):
             wire(top, "m3", x + sign * TAP_X, -LATCH_Y - 1.505, x + sign * TAP_X, CHANNEL["p" if sign < 0 else "n"])
+            wire(top, "m3", x + sign * WIRE_X, -LATCH_Y - 1.505, x + sign * TAP_X, -LATCH_Y - 1.505, width=0.3)
         wire(top, "m3", 0 + x, -LATCH_Y - 0.39, x, CHANNEL["shield"][-1])
         for y in CHANNEL["shield"]:
             via(top, x, y, "m2", "m3")
