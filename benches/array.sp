@@ -37,11 +37,11 @@ set num_threads=1
 save v(xarray.tap7_p) v(xarray.tap7_n) v(xarray.tap23_p) v(xarray.tap23_n)
 
 * edges after the bias has settled, 16 elements in the middle of the line
-tran 2p 7.8n
+tran 2p 8.2n
 meas tran rise_in when v(xarray.tap7_p)=v(xarray.tap7_n) rise=1 td=3.5n
-meas tran rise_out when v(xarray.tap23_p)=v(xarray.tap23_n) rise=1 td=3.5n
-meas tran fall_in when v(xarray.tap7_p)=v(xarray.tap7_n) fall=1 td=4.8n
-meas tran fall_out when v(xarray.tap23_p)=v(xarray.tap23_n) fall=1 td=4.8n
+meas tran rise_out when v(xarray.tap23_p)=v(xarray.tap23_n) rise=1 td=$&rise_in
+meas tran fall_in when v(xarray.tap7_p)=v(xarray.tap7_n) fall=1 td=$&rise_in
+meas tran fall_out when v(xarray.tap23_p)=v(xarray.tap23_n) fall=1 td=$&fall_in
 let d = ((rise_out - rise_in) + (fall_out - fall_in))/2/16*1e12
 echo "element_delay_ps = $&d"
 .endc

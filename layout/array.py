@@ -496,7 +496,20 @@ def write_test(kind, path):
     layout.write(path, options)
 
 
+def picture(gds, path, width=1800, height=420):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, width, height)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 2 and sys.argv[1] == "picture":
+        picture(os.path.join(ROOT, "build", "gds", "puftick_array.gds"), sys.argv[2])
+        sys.exit()
     if len(sys.argv) > 2 and sys.argv[1] in ("element", "latch", "column"):
         write_test(sys.argv[1], sys.argv[2])
         sys.exit()
