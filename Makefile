@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test test-python test-rtl tdc sim signoff array clean
+.PHONY: all setup test test-python test-rtl tdc sim signoff array layout clean
 
 all: test
 
@@ -34,7 +34,11 @@ tdc:
 sim:
 	signoff sim signoff/puftick.toml $(BENCH) --corner $(CORNER) --samples 0
 
-signoff:
+# the drawn array and its LVS netlist, into build/
+layout:
+	$(PYTHON) layout/array.py
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 array:

@@ -205,10 +205,11 @@ def draw_element():
         for y in (height, -height):
             box(cell, "m1", drain - 0.08, 0.5 if y > 0 else y, drain + 0.08, y if y > 0 else -0.5)
             via(cell, drain, y, "m1", "m2")
-            wire(cell, "m2", drain, y, -side * TAP_X, y)
-            via(cell, -side * TAP_X, y, "m2", "m3")
-    for x in (-TAP_X, TAP_X):
-        wire(cell, "m3", x, -1.6, x, 1.6)
+            wire(cell, "m2", drain, y, -side * WIRE_X, y)
+            via(cell, -side * WIRE_X, y, "m2", "m3")
+    for sign in (-1, 1):
+        wire(cell, "m3", sign * TAP_X, 0, sign * WIRE_X, 0, width=0.3)
+        wire(cell, "m3", sign * WIRE_X, -1.6, sign * WIRE_X, 1.6)
 
     # wells, implants, taps, rails and straps
     box(cell, "nwell", -HALF, 0, HALF, 7.84)
@@ -334,10 +335,7 @@ def draw_column(element, latch, with_latches):
     # tap pair, spread away from the shield between the element and the latches
     reach = LATCH_Y + 1.505
     for sign in (-1, 1):
-        wire(cell, "m3", sign * WIRE_X, -reach, sign * WIRE_X, -1.6)
-        wire(cell, "m3", sign * WIRE_X, 1.6, sign * WIRE_X, reach)
-        for y in (-1.6, 1.6):
-            wire(cell, "m3", sign * TAP_X, y, sign * WIRE_X, y)
+        wire(cell, "m3", sign * WIRE_X, -reach, sign * WIRE_X, reach)
         for y in (-reach, reach):
             wire(cell, "m3", sign * TAP_X, y, sign * WIRE_X, y, width=0.3)
     wire(cell, "m3", 0, -LATCH_Y - 0.39, 0, LATCH_Y + 0.39)
@@ -474,8 +472,8 @@ def write_test(kind, path):
     element = draw_element()
     if kind == "element":
         cell = element
-        ports = [("m4", "in_n", -PAD_X, 0), ("m4", "in_p", PAD_X, 0), ("m3", "out_p", -TAP_X, 0),
-                 ("m3", "out_n", TAP_X, 0), ("m2", "vbp", 0, 8.4), ("m2", "vbn", 0, -6.6),
+        ports = [("m4", "in_n", -PAD_X, 0), ("m4", "in_p", PAD_X, 0), ("m3", "out_p", -WIRE_X, 0),
+                 ("m3", "out_n", WIRE_X, 0), ("m2", "vbp", 0, 8.4), ("m2", "vbn", 0, -6.6),
                  ("m2", "vdd", 0, 7.1), ("m2", "vss", 0, -5.01)]
     elif kind == "latch":
         cell = draw_latch()
@@ -483,8 +481,8 @@ def write_test(kind, path):
                  ("m3", "q", -0.58, Q_Y), ("m1", "vdd", 0, INV_Y), ("m1", "vss", 0, 0.39), ("m1", "vss", 0, INV_Y + 3.78)]
     else:
         cell = draw_column(element, draw_latch(), True)
-        ports = [("m4", "in_n", -PAD_X, 0), ("m4", "in_p", PAD_X, 0), ("m3", "out_p", -TAP_X, 0),
-                 ("m3", "out_n", TAP_X, 0), ("m2", "vbp", 0, 8.4), ("m2", "vbn", 0, -6.6),
+        ports = [("m4", "in_n", -PAD_X, 0), ("m4", "in_p", PAD_X, 0), ("m3", "out_p", -WIRE_X, 0),
+                 ("m3", "out_n", WIRE_X, 0), ("m2", "vbp", 0, 8.4), ("m2", "vbn", 0, -6.6),
                  ("m2", "vdd", 0, 7.1), ("m2", "vss", 0, -5.01),
                  ("m2", "clk_start", 0, LATCH_Y + sum(SPINE_Y) / 2), ("m2", "clk_stop", 0, -LATCH_Y - sum(SPINE_Y) / 2),
                  ("m3", "q_start", -0.58, LATCH_Y + Q_Y), ("m3", "q_stop", -0.58, -LATCH_Y - Q_Y)]
