@@ -30,15 +30,15 @@ SPINE_Y = (2.75, 3.15)
 INV_Y = 7.35
 INV_X = -1.55
 Q_Y = 10.2
-CHANNEL = {"shield": [-21.5, -22.7, -23.9], "p": -22.1, "n": -23.3}
-EDGE_BOTTOM = -26.5
+CHANNEL = {"shield": [-21.5, -23.1, -24.7], "p": -22.3, "n": -23.9}
+EDGE_BOTTOM = -27.3
 EDGE_TOP = 23.0
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
 }
-METAL_NUMBER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50}
+METAL_NUMBER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -85,8 +85,9 @@ VIA = {
     ("m1", "m2"): make_via("m1", "v1", "m2"),
     ("m2", "m3"): make_via("m2", "v2", "m3"),
     ("m3", "m4"): make_via("m3", "v3", "m4"),
+    ("m4", "m5"): make_via("m4", "v4", "m5"),
 }
-STACK = ["m1", "m2", "m3", "m4"]
+STACK = ["m1", "m2", "m3", "m4", "m5"]
 
 
 def via(cell, x, y, lower, upper):
@@ -414,26 +415,26 @@ def draw_array(path, columns=35):
         label(top, "m3", f"therm_stop{k}", x, EDGE_BOTTOM + 0.3)
 
     # refd and fb meet at one exit below the stop row, mirrored about the middle so that
-    # both pairs run equal lengths
+    # both pairs run equal lengths; Metal5 and wide gaps keep the dummies' load down
     for y in CHANNEL["shield"]:
-        box(top, "m2", left - 1.9, y - 0.15, right, y + 0.15)
-        via(top, left - 1.2 - 0.39, y, "m1", "m2")
+        box(top, "m5", left - 1.9, y - 0.15, right, y + 0.15)
+        via(top, left - 1.2 - 0.39, y, "m1", "m5")
     for x in (xs[1], xs[-1]):
         for sign in (-1, 1):
             wire(top, "m3", x + sign * TAP_X, -LATCH_Y - 1.505, x + sign * TAP_X, CHANNEL["p" if sign < 0 else "n"])
             wire(top, "m3", x + sign * WIRE_X, -LATCH_Y - 1.505, x + sign * TAP_X, -LATCH_Y - 1.505, width=0.3)
         wire(top, "m3", 0 + x, -LATCH_Y - 0.39, x, CHANNEL["shield"][-1])
         for y in CHANNEL["shield"]:
-            via(top, x, y, "m2", "m3")
+            via(top, x, y, "m3", "m5")
     exits = {"refd_p": middle - TAP_X - 2.4, "fb_p": middle - TAP_X + 2.4,
              "refd_n": middle + TAP_X - 1.8, "fb_n": middle + TAP_X + 1.8}
     for name, exit_x in exits.items():
         side = name[-1]
         y = CHANNEL[side]
         source = (xs[1] if name.startswith("refd") else xs[-1]) + (-TAP_X if side == "p" else TAP_X)
-        wire(top, "m2", source, y, exit_x, y, width=0.3)
-        via(top, source, y, "m2", "m3")
-        via(top, exit_x, y, "m2", "m3")
+        wire(top, "m5", source, y, exit_x, y, width=0.3)
+        via(top, source, y, "m3", "m5")
+        via(top, exit_x, y, "m3", "m5")
         wire(top, "m3", exit_x, y, exit_x, EDGE_BOTTOM)
         label(top, "m3", name, exit_x, EDGE_BOTTOM + 0.3)
 
@@ -448,6 +449,10 @@ def draw_array(path, columns=35):
         (ring_right, ring_bottom, ring, ring_top - ring_bottom),
     ):
         place(top, pcell("ptap1", w=f"{width:.2f}u", l=f"{height:.2f}u"), x0, y0)
+    box(top, "m1", ring_left - ring + 0.09, ring_bottom - ring + 0.09, ring_right + ring - 0.09, ring_bottom - 0.09)
+    box(top, "m1", ring_left - ring + 0.09, ring_top + 0.09, ring_right + ring - 0.09, ring_top + ring - 0.09)
+    box(top, "m1", ring_left - ring + 0.09, ring_bottom - ring + 0.09, ring_left - 0.09, ring_top + ring - 0.09)
+    box(top, "m1", ring_right + 0.09, ring_bottom - ring + 0.09, ring_right + ring - 0.09, ring_top + ring - 0.09)
     box(top, "m1", ring_left - ring + 0.1, -5.3, ring_left + 0.4, -4.72)
     box(top, "m2", ring_left - ring + 0.1, -5.3, left, -4.72)
     via(top, ring_left - ring / 2, -5.01, "m1", "m2")
