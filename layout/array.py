@@ -65,7 +65,7 @@ def wire(cell, name, x0, y0, x1, y1, width=0.2):
 
 def pcell(name, **params):
     declaration = library.layout().pcell_declaration(name)
-    return layout.add_pcell_variant(library, declaration.id(), {k: v for k, v in params.items()})
+    return layout.add_pcell_variant(library, declaration.id(), params)
 
 
 def place(cell, child, x, y, rotation=0, mirror=False):
@@ -150,7 +150,7 @@ def draw_element_half():
 
     # input gates and pad
     last = main_x + gates(1, 2)[1]
-    box(cell, "poly", PAD_X * -1, -0.13, last + 0.065, 0.13)
+    box(cell, "poly", -PAD_X, -0.13, last + 0.065, 0.13)
     gate_pad(cell, -PAD_X, 0)
     via(cell, -PAD_X, 0, "m1", "m4")
 
@@ -258,7 +258,7 @@ def draw_latch_half():
             gate_pad(cell, OUTER_PAD, gate)
 
     # series joins between neighbouring devices
-    for (_, lower_w, lower_y, _), (_, upper_w, upper_y, _) in zip(LATCH_STACK, LATCH_STACK[1:]):
+    for (_, _, lower_y, _), (_, _, upper_y, _) in zip(LATCH_STACK, LATCH_STACK[1:]):
         box(cell, "m1", STACK_RIGHT - 0.3, lower_y + 0.58, STACK_RIGHT, upper_y + 0.23)
 
     # source of the input device to the tap strip
