@@ -30,6 +30,10 @@ SPINE_Y = (2.75, 3.15)
 INV_Y = 7.35
 INV_X = -1.55
 Q_Y = 10.2
+REF_P_Y = -3.8
+REF_N_Y = 3.1
+REF_BRANCH_Y = 1.0
+LOAD_WIDTH = 0.8
 CHANNEL = {"shield": [-21.5, -23.1, -24.7], "p": -22.3, "n": -23.9}
 EDGE_BOTTOM = -27.3
 EDGE_TOP = 23.0
@@ -328,8 +332,28 @@ def read_inverter():
 INVERTER = read_inverter()
 
 
-def draw_column(element, latch, with_latches):
-    name = "puftick_column" if with_latches else "puftick_dummy"
+# stand-in for a tap's two latch inputs: one gate a side where the start latch's input sits
+def draw_load():
+    half = layout.create_cell("puftick_load_half")
+    bottom = LATCH_STACK[0][2]
+    gate = bottom + 0.405
+    place(half, pcell("nmos", w=f"{LOAD_WIDTH}u", l="0.13u", ng="1"), STACK_RIGHT, bottom, rotation=1)
+    box(half, "poly", STACK_RIGHT, gate - 0.065, INNER_PAD, gate + 0.065)
+    gate_pad(half, INNER_PAD, gate)
+    via(half, INNER_PAD, gate, "m1", "m3")
+
+    # source and drain down to the tap strip
+    box(half, "m1", STACK_RIGHT - 0.3, 0.6, STACK_RIGHT, bottom + 0.89)
+
+    cell = layout.create_cell("puftick_load")
+    place(cell, half.cell_index(), 0, 0)
+    place(cell, half.cell_index(), 0, 0, mirror=True, rotation=2)
+    place(cell, pcell("ptap1", w=f"{PITCH - 0.4:.2f}u", l="0.78u"), -HALF + 0.2, 0)
+    return cell
+
+
+def draw_column(element, latch, with_latches, load=None):
+    name = "puftick_column" if with_latches else "puftick_dummy_load" if load else "puftick_dummy"
     cell = layout.create_cell(name)
     place(cell, element.cell_index(), 0, 0)
 
@@ -342,6 +366,9 @@ def draw_column(element, latch, with_latches):
     wire(cell, "m3", 0, -LATCH_Y - 0.39, 0, LATCH_Y + 0.39)
     via(cell, 0, -5.01, "m2", "m3")
 
+    if load:
+        place(cell, load.cell_index(), 0, LATCH_Y)
+        via(cell, 0, LATCH_Y + 0.39, "m1", "m3")
     if with_latches:
         place(cell, latch.cell_index(), 0, LATCH_Y)
         place(cell, latch.cell_index(), 0, -LATCH_Y, mirror=True)
@@ -358,7 +385,7 @@ def draw_column(element, latch, with_latches):
     return cell
 
 
-def hop(cell, x, source_x, first=False):
+def hop(cell, x, source_x):
     # element inputs from the previous column's taps, crossing over between the columns
     p_turn = x - HOP_P_TURN
     wire(cell, "m4", source_x - WIRE_X, HOP_P_FAR_Y, p_turn, HOP_P_FAR_Y)
@@ -367,30 +394,43 @@ def hop(cell, x, source_x, first=False):
     wire(cell, "m4", x + PAD_X, HOP_P_Y, x + PAD_X, 0)
     wire(cell, "m4", source_x + WIRE_X, HOP_N_Y, x - PAD_X, HOP_N_Y)
     wire(cell, "m4", x - PAD_X, 0, x - PAD_X, HOP_N_Y)
-    if not first:
-        via(cell, source_x - WIRE_X, HOP_P_FAR_Y, "m3", "m4")
-        via(cell, source_x + WIRE_X, HOP_N_Y, "m3", "m4")
+    via(cell, source_x - WIRE_X, HOP_P_FAR_Y, "m3", "m4")
+    via(cell, source_x + WIRE_X, HOP_N_Y, "m3", "m4")
 
 
-def draw_array(path, columns=35):
+# input end: the pfd's input dummy, the pfd's reference dummy, the line's input dummy
+PFD_IN, PFD_REF, LINE_IN, FIRST = 0, 1, 2, 3
+
+
+def draw_array(path, columns=TAPS + 4):
     element = draw_element()
     latch = draw_latch()
     column = draw_column(element, latch, True)
     dummy = draw_column(element, latch, False)
+    loaded = draw_column(element, latch, False, load=draw_load())
     top = layout.create_cell("puftick_array")
     xs = [k * PITCH for k in range(columns)]
     for k, x in enumerate(xs):
-        place(top, (column if 2 <= k < columns - 1 else dummy).cell_index(), x, 0)
+        kind = column if FIRST <= k < columns - 1 else loaded if k in (PFD_IN, LINE_IN) else dummy
+        place(top, kind.cell_index(), x, 0)
     left, right = xs[0] - HALF, xs[-1] + HALF
 
-    # reference pair enters at the input end
+    # reference pair enters at the input end and branches at the middle of its two dummies,
+    # so both reach their pads over equal wire
     entry = left - 2.5
-    hop(top, xs[0], entry + WIRE_X, first=True)
-    wire(top, "m4", entry, HOP_N_Y, entry + 2 * WIRE_X, HOP_N_Y)
-    label(top, "m4", "ref_p", entry, HOP_P_FAR_Y)
-    label(top, "m4", "ref_n", entry, HOP_N_Y)
-    for k in range(1, columns):
-        hop(top, xs[k], xs[k - 2] if k == 2 else xs[k - 1])
+    middle_in = (xs[PFD_IN] + xs[LINE_IN]) / 2
+    for name, pad, trunk, branch in (("ref_p", PAD_X, REF_P_Y, -REF_BRANCH_Y), ("ref_n", -PAD_X, REF_N_Y, REF_BRANCH_Y)):
+        via(top, entry, trunk, "m4", "m5")
+        label(top, "m4", name, entry, trunk)
+        wire(top, "m5", entry, trunk, middle_in + pad, trunk)
+        wire(top, "m5", middle_in + pad, trunk, middle_in + pad, branch)
+        wire(top, "m5", xs[PFD_IN] + pad, branch, xs[LINE_IN] + pad, branch)
+        for x in (xs[PFD_IN], xs[LINE_IN]):
+            via(top, x + pad, branch, "m4", "m5")
+            wire(top, "m4", x + pad, branch, x + pad, 0)
+    hop(top, xs[PFD_REF], xs[PFD_IN])
+    for k in range(FIRST, columns):
+        hop(top, xs[k], xs[k - 1])
 
     # straps and rails out to the edge
     for low, high, name in ((7.9, 8.9, "vbp"), (-7.6, -5.6, "vbn"), (6.7, 7.5, "vdd")):
@@ -398,7 +438,7 @@ def draw_array(path, columns=35):
         label(top, "m2", name, entry + 0.3, (low + high) / 2)
 
     # row clock spines enter at the middle of their rows
-    middle = (xs[1] + xs[-1]) / 2
+    middle = (xs[PFD_REF] + xs[-1]) / 2
     spine = LATCH_Y + sum(SPINE_Y) / 2
     for sign, name, edge in ((1, "row_start", EDGE_TOP), (-1, "row_stop", EDGE_BOTTOM)):
         via(top, middle, sign * spine, "m2", "m4")
@@ -408,7 +448,7 @@ def draw_array(path, columns=35):
     # thermometer outputs leave on their own metal
     q = LATCH_Y + Q_Y
     for k in range(TAPS):
-        x = xs[k + 2] - 0.58
+        x = xs[k + FIRST] - 0.58
         wire(top, "m3", x, q, x, EDGE_TOP)
         label(top, "m3", f"therm_start{k}", x, EDGE_TOP - 0.3)
         wire(top, "m3", x, -q, x, EDGE_BOTTOM)
@@ -419,7 +459,7 @@ def draw_array(path, columns=35):
     for y in CHANNEL["shield"]:
         box(top, "m5", left - 1.9, y - 0.15, right, y + 0.15)
         via(top, left - 1.2 - 0.39, y, "m1", "m5")
-    for x in (xs[1], xs[-1]):
+    for x in (xs[PFD_REF], xs[-1]):
         for sign in (-1, 1):
             wire(top, "m3", x + sign * TAP_X, -LATCH_Y - 1.505, x + sign * TAP_X, CHANNEL["p" if sign < 0 else "n"])
             wire(top, "m3", x + sign * WIRE_X, -LATCH_Y - 1.505, x + sign * TAP_X, -LATCH_Y - 1.505, width=0.3)
@@ -431,7 +471,7 @@ def draw_array(path, columns=35):
     for name, exit_x in exits.items():
         side = name[-1]
         y = CHANNEL[side]
-        source = (xs[1] if name.startswith("refd") else xs[-1]) + (-TAP_X if side == "p" else TAP_X)
+        source = (xs[PFD_REF] if name.startswith("refd") else xs[-1]) + (-TAP_X if side == "p" else TAP_X)
         wire(top, "m5", source, y, exit_x, y, width=0.3)
         via(top, source, y, "m3", "m5")
         via(top, exit_x, y, "m3", "m5")
@@ -467,7 +507,7 @@ def schematic(path):
     lines = []
     for name in ("puftick_element", "puftick_latch", "puftick_array"):
         with open(os.path.join(ROOT, "cells", f"{name}.spice")) as handle:
-            lines += [line for line in handle.read().splitlines() if not re.match(r"c(wire|ref|line|spine)", line)]
+            lines += [line for line in handle.read().splitlines() if not re.match(r"c(wire|ref|line|pfdin|spine)", line)]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
