@@ -1,11 +1,11 @@
 cp bench
-.param vc={vdd-0.3} vs=0 upd=0 dnd=0 upa=0 dna=0 topen=1n tchain=0.2n
+.param vc={vdd-0.3} upd=0 dnd=0 upa=0 dna=0
 vdd vdd 0 {vdd}
 
-* control from a source, opened at 1 ns for the slope runs, with a step of vs at 2 ns for the trim run
-vvc vcs 0 pulse({vc} {vc+vs} 2n 200p 200p 1 2)
+* control from a source, opened at 1 ns for the slope runs
+vvc vcs 0 {vc}
 sop vcs vctrl hold 0 hold_switch
-vhold hold 0 pwl(0 1 {topen-10p} 1 {topen} 0)
+vhold hold 0 pwl(0 1 0.99n 1 1n 0)
 .model hold_switch sw(vt=0.5 vh=0.01 ron=1 roff=1e12)
 
 * bias on its own supply
@@ -18,8 +18,8 @@ xloadn 0 vbn 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=64
 xloadp vdd vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=64
 
 * element chain for the lock control and the line slope
-vip sip 0 pulse(0 {vdd} {tchain} 100p 100p 1.15n 2.5n)
-vin sin 0 pulse({vdd} 0 {tchain} 100p 100p 1.15n 2.5n)
+vip sip 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
+vin sin 0 pulse({vdd} 0 0.2n 100p 100p 1.15n 2.5n)
 rip sip e0p 50
 rin sin e0n 50
 xe1 e0p e0n e1p e1n vbp vbn vdd 0 puftick_element
@@ -56,7 +56,7 @@ xcq vddq 0 vddq 0 vddq vbnq vbpq vqp vddq 0 puftick_cp
 
 .control
 set num_threads=1
-save v(e2p) v(e3p) v(vctrl) v(vcs) v(xcp.dump) v(xcp.hold) v(vq)
+save v(e2p) v(e3p) v(vctrl) v(vcs) v(xcp.dump) v(vq)
 let n = 0
 let va = 0
 let vb = 0
@@ -86,9 +86,6 @@ let iav = vector(6)
 let isup = vector(6)
 let ibias = 0
 let cloop = 0
-let trim_step = 0
-let trim_overshoot = 0
-let trim_settle = 0
 
 * control for a 78.125 ps element, secant steps on the inverse delay
 * Both starting points keep the chain switching at every corner, and the inverse delay is close to linear
@@ -168,40 +165,6 @@ let sdn = (vb1 - vb2)/1.03e-9
 alterparam dna = 0
 let gain_up = kline*sup
 let gain_dn = kline*sdn
-
-* dump trim, 50 mV step of the control across the lock point with the chain idle
-* The copy follows the step at once. Its error then decays through the trim, which rings if the trim
-* loop lacks phase margin.
-let vx = vlock - 0.025
-set vcs = "$&vx"
-alterparam vc = $vcs
-alterparam vs = 0.05
-alterparam topen = 1
-alterparam tchain = 1
-reset
-tran 50p 240n
-let err = 1000*(v(xcp.dump) - v(vctrl))
-meas tran efinal avg err from=220n to=240n
-let dev = err - efinal
-meas tran dmax max dev from=2n to=240n
-meas tran dmin min dev from=2n to=240n
-let dpeak = dmax
-let dback = -dmin
-if abs(dmin) gt abs(dmax)
-  let dpeak = dmin
-  let dback = dmax
-end
-let trim_overshoot = 100*dback/abs(dpeak)
-if trim_overshoot lt 0
-  let trim_overshoot = 0
-end
-let band = 0.1*abs(dpeak)
-let outside = abs(dev) gt band
-let trim_settle = 1e9*vecmax(outside*time) - 2
-let trim_step = dpeak
-alterparam vs = 0
-alterparam topen = 1n
-alterparam tchain = 0.2n
 
 * pump currents and dump offset at static levels
 let pts[0] = 0.3
@@ -295,9 +258,6 @@ echo "cp_mismatch_pct_075 = $&mis75"
 echo "cp_mismatch_pct_top = $&mistop"
 echo "cp_mismatch_pct_lock = $&mislock"
 echo "cp_mismatch_pct = $&worst_mis"
-echo "cp_trim_step_mv = $&trim_step"
-echo "cp_trim_overshoot_pct = $&trim_overshoot"
-echo "cp_trim_settle_ns = $&trim_settle"
 echo "dump_offset_mv_030 = $&off30"
 echo "dump_offset_mv_045 = $&off45"
 echo "dump_offset_mv_060 = $&off60"

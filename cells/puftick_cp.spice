@@ -22,34 +22,14 @@ xsd1 vctrl dn nd vss sg13_lv_nmos w=4u l=0.13u ng=4
 xsd2 dump dnb nd vss sg13_lv_nmos w=4u l=0.13u ng=4
 
 * dump held at vctrl
-* A quarter-scale copy of the replica branch sits near vctrl without feedback. Its fixed pull-up
-* is short of a quarter, and the trim below adds the rest.
-xpd dd vbp vdd vdd sg13_lv_pmos w=1.3u l=0.13u ; 2u would be a quarter of the replica pull-up
-xpde dump pd dd vdd sg13_lv_pmos w=0.5u l=0.13u ; power-down switch, about a quarter of the replica's
-xndt dump vdd dm vss sg13_lv_nmos w=0.6u l=0.13u ; four times a quarter of the replica's main nmos, sinks the up current in acquisition
-xndump dm dump vss vss sg13_lv_nmos w=1.25u l=0.13u ; quarter of the replica's starving nmos
+* a copy of the replica pull-up feeds a copy of its starving device, about 19 uA at tt
+xpd dd vbp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpde dump pd dd vdd sg13_lv_pmos w=1u l=0.13u
+xndump dump dump vss vss sg13_lv_nmos w=1.25u l=0.13u
 * 55 fF holds the dump node while the two legs switch one stage apart
 xcd dump vss cap_cmim w=6u l=6u
 
-* trim of the dump node
-* The pair steers a bounded current, so a trim run to its end during acquisition moves the dump
-* node no further than the copy's own error. Taken straight to dump, it keeps its headroom at ss_cold.
-xpte te pd vdd vdd sg13_lv_pmos w=4u l=0.13u ; power-down switch, wide to leave the pair its headroom
-xpt tl vbp te vdd sg13_lv_pmos w=1.8u l=0.13u ; steers up to 1.8u worth of pull-up, the corners take 0.1u to 0.8u at lock
-xpta dump hold tl vdd sg13_lv_pmos w=8u l=0.5u ; wide, near weak inversion, so a small swing of hold steers the whole tail
-xptb vss hm tl vdd sg13_lv_pmos w=8u l=0.5u ; balanced against hm, where hold sits when dump equals vctrl
-
-* sense of dump against vctrl
-* Two long NMOS compare dump with vctrl. Their sources sit on vss, so unlike a differential pair they
-* need no tail headroom at ss_cold.
-xha hold vctrl vss vss sg13_lv_nmos w=1u l=16u ; 16 um2 keeps the offset near 1.4 mV, 1.5 uA at tt
-xhb hm dump vss vss sg13_lv_nmos w=1u l=16u ; the same as xha
-xhpa hold hm vdd vdd sg13_lv_pmos w=4u l=2u ; 8 um2 mirror, hm stays above 0.45 V at ss_cold
-xhpb hm hm vdd vdd sg13_lv_pmos w=4u l=2u ; the same as xhpa
-* 120 fF sets the trim's dominant pole, unity gain at 2 to 6 MHz and 80 degrees of margin
-xch hold vss cap_cmim w=5u l=5u
-
 * loop filter
-* The sense device's 0.13 pF on vctrl stands in for the old 150 fF capacitor beside about 1.07 pF of
-* starving gates.
+* 150 fF beside about 1.07 pF of starving gates, loop gain 0.23 to 0.40 over the corners
+xc vctrl vss cap_cmim w=10u l=10u
 .ends
