@@ -88,10 +88,11 @@ let ibias = 0
 let cloop = 0
 
 * control for a 78.125 ps element, secant steps on the inverse delay
-* Both starting points keep the chain switching at every corner, and the inverse delay is close to linear
-* there, so the steps stay near the lock. A search started at 0.5 V stalled the chain at ss_cold.
+* Both starting points keep the chain switching at every corner. A search started at 0.5 V stalled
+* the chain at ss_cold. At fast, hot and 1.08 V the delay is nearly flat between them, so an
+* unlimited step left the range where the chain switches; steps are held to 60 mV.
 let n = 0
-while n lt 8
+while n lt 10
   if n = 0
     let vnext = 0.76
   end
@@ -102,6 +103,12 @@ while n lt 8
     let vnext = vb
     if abs(gb - ga) gt 1e6
       let vnext = vb - gb*(vb - va)/(gb - ga)
+    end
+    if vnext lt vb - 0.06
+      let vnext = vb - 0.06
+    end
+    if vnext gt vb + 0.06
+      let vnext = vb + 0.06
     end
   end
   set vcs = "$&vnext"
