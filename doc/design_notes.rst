@@ -103,6 +103,106 @@ input end: the first shapes the reference like a tap and drives element 0, and t
 the same node, feeds the pfd. The dummy at the output end feeds the pfd from tap 31. Both pfd inputs
 thus come through equal elements from tap-like edges, and the wrap bin reads 0.11 LSB at tt.
 
+That node, line_p and line_n, still carried two element inputs (element 0 and the pfd's dummy) where
+a tap carries one element and two latch inputs. In the dll record at tt its edge crossed at 16.3 mV/ps
+against 20.6 mV/ps at the taps, so element 0 took 84.7 ps against 75.7 ps for an element of a short
+chain at the same control, and the pfd's reference path (line input to refd) was 7.4 ps slower than
+its feedback path (tap 31 to fb). The input end now has three dummies. One drives element 0 through
+line_p and line_n, a second, from the same reference, drives the pfd's dummy through pfdin_p and
+pfdin_n, and each of those nodes carries a tap's load: one element input, one 0.8/0.13 um NMOS gate
+for the two latch inputs, and its wire. This costs 16 devices. Element 0 is now within -1.9 to +1.1
+ps of the others at every corner, every bin but the wrap bin is within 0.047 LSB, and the pfd's two
+paths agree within 0.6 ps. The 7.4 ps had been cancelling part of the pump's own error, so the static
+phase error grew (tt 14.2 to 19.0 ps, ff_cold 25.3 to 35.5 ps, dll bench while the change was made).
+
+Lock search of the line bench
+-----------------------------
+
+The line bench finds the control for 78.125 ps to judge the held shift at the lock point. Unlimited
+secant steps from 0.76 and 0.66 V reached 0.39 V at tt, where the element takes longer than half a
+period, and the measure found no edge. Steps are held to 50 mV and tt settles in six. The cp bench's
+own search met the same failure at fast, hot and 1.08 V, where the delay is almost flat between its
+two starting points, and now holds its steps to 60 mV.
+
+Tail after lock
+---------------
+
+The dump node settles for about 30 ns after the loop has locked (tt sample 4: dump less vctrl moves from
+11.4 mV at 60 ns to -1.3 mV at 157 ns) and pulls the phase error from -22 to -15.4 ps. The dll bench's
+measured cycles therefore start at 132 ns in a 165 ns record, where the error is settled within 1.1 ps
+at every corner. The same tail makes the loop gain read 0.06 to 0.08 on some mismatch samples, because
+its 5 to 7 ps deviations fall in the estimator's range. The loop gain rows judge the corners, where it
+reads 0.26 to 0.49.
+
+Latch flip points
+-----------------
+
+The latch's output inverter loads one side only, so its flip points for a rising and a falling tap lie
+-43 and -100 ps from the clock at tt. A dummy sg13g2_inv_1 on the other side brings both to -84 ps but
+needs 14 devices and decides in 365 ps. Widening the precharge device on the other side to 2.6 um leaves
+1.9 ps between them with 12 devices. Neither was taken. The encoder and both lock samplers use the
+rising flip point only, which is the same for every latch, and balancing would widen each lock window by
+about 33 ps. The random part of the flip point, 2.0 ps rms over eight tt samples of the latch bench, is
+held by the latch_offset row at 3.0 ps. The dll bench draws an offset of that size for each of the 64
+latches in its mismatch runs and adds it to the latch's code edge (latch_dnl_lsb). It is a statistical
+term, not a simulation of each latch.
+
+Holding the dump node
+---------------------
+
+Three feedback holds of the pump's dump node were built and run in the dll bench. Each senses dump
+against vctrl with two long NMOS whose sources sit on vss, so it needs no tail headroom at ss_cold, and
+each holds dump within 0.8 mV of vctrl from 0.30 to 0.75 V in the cp bench.
+
+- Feedback alone, with a weak diode. During acquisition DN is on for about 1 ns a cycle and the UP
+  off-current (23 to 84 uA) flows into dump with nothing to take it out. At tt dump sat at 1.0 V from 5
+  to 80 ns while vctrl fell to 0.57 V, the sense devices left saturation, and the loop never locked.
+- A quarter-scale copy of the replica branch with a bounded trim. The copy saturated in acquisition and
+  dump rose 360 mV above vctrl at 30 ns. ss_hot did not lock (38 ps, dump 65 mV off).
+- The same with a stronger sink. Phase error 8.0 ps at tt, 15.3 ps at ff_cold and 13.3 ps at ss_cold,
+  but the trim winds to a rail in acquisition and recovers at its own 5 to 11 MHz. The charge shared
+  while dump lags opposes the loop, so the loop gain fell to 0.12 at tt and 0.14 at ss_hot, and ss_hot
+  locked at 109 ns with a DNL of 1.32 LSB.
+
+The pump keeps its open-loop diode. A hold that works needs a trim clamped near its balance point or a
+loop above 30 MHz. Once dump is within a few mV, the phase error no longer follows its mean: dump dips
+about 12 mV at the switching instants, and the pump's UP and DN currents differ by up to 4.4% at lock
+(cp_match), which alone gives 4 to 6 ps over the 130 ps overlap.
+
+Tap wiring of the drawn array
+-----------------------------
+
+The extracted array gives 83.0 ps (ss_hot) and 85.2 ps (ss_cold) for the element at the fastest
+control, against 78.125 ps, where the line bench's schematic elements with 3 fF a tap side give 68.6
+and 70.1 ps. Extraction puts 7.3 fF on the p side and 6.0 fF on the n side of every tap. About 2.1 fF
+of that lies inside the element, 0.65 fF of it coupling between out_p and out_n through the keepers'
+own geometry, 0.6 fF in the two latch inputs, 2.4 fF in the runs to the latches and 0.5 to 1.5 fF in the
+hop to the next column. Moving the tap pair to Metal5 made it worse and straightening the wires saved
+0.1 fF. About 1.5 to 2 fF a side must go, which needs a shorter element (its 4 um starving fingers set
+the distance to the latches) or more drive in the element.
+
+Planted element fault
+---------------------
+
+With the element's starving NMOS at minimum width, the line bench gives 417 ps at the fastest control
+at ss_cold, far past tune_fast, but its lock search finds no falling edge at tt and its slowest-control
+run finds no output edge within 3 us at ss_cold (the element takes about 55 us there). A run whose
+measures fail gives no figure, which is no catch, so the fault is not planted yet. A coarse window of
+400 us with a 1 us step limit stopped the fault-free run at ss_cold with timestep too small.
+
+Crossed corners
+---------------
+
+Every block bench (line, pfd, cp, latch, evin, clkin) was run once outside CI at four crossings of the
+ranges: slow transistors at -40 C and 1.32 V with slow passives, fast transistors at 105 C and 1.08 V
+with fast passives, fast transistors at -40 C and 1.32 V with slow passives, and slow transistors at
+105 C and 1.08 V with fast passives. Every block works at each of them and every row of those benches
+holds (tune_fast at most 68.6 ps, lock windows at least 75 ps, the start-up hold, row clock skew at most
+0.69 ps, no clock gate glitch). The one failure was the cp bench's own lock search at fast, hot and
+1.08 V, mended as above, after which it locks there at 0.461 V. The pump's UP and DN mismatch and the
+dump offset at these crossings lie within their spread at the locked corners (2.4% and 13.8 mV at lock
+at fast, hot and 1.08 V).
+
 Second pole at vbp
 ------------------
 

@@ -63,15 +63,18 @@ Findings on the plan
      - degrades codes
      - The latch input pair is small, so the held state changes the tap load by 0.8% at most.
      - line, held_shift_pct (row held_shift); tdc, a stop 5 ns after a start near tap 31
-     - run. held_shift_pct is met at the fastest control but not at the slowest (0.30 V, where an
-       element takes 3.4 ns), and is pending.
+     - run. At the lock point (row held_shift_lock) the shift is 0.37 to 0.52%. held_shift_pct, the
+       worst of the fastest and slowest controls, is 1.48 to 1.90% at 0.30 V, where an element takes
+       3.4 ns and the loop never runs, and is pending.
    * - R7
      - Lock samplers fired by the line-input edge centred their window on their own clock delay, so
        a locked line read out of window and ready never rose.
      - blocks wake
      - Two identical samplers cross-sample the pfd's own inputs, each behind one replica element.
      - pfd bench, lock window on both sides (rows lock_window_early and lock_window_late)
-     - run on the pfd at every corner. window_margin_ps in the dll bench is not built yet.
+     - run on the pfd at every corner. The dll bench prints window_margin_ps, but the lock transient
+       crosses only the edge on the side it approaches from, so the figure is a lower bound and has
+       no row.
    * - R8
      - A level blank of the pfd's reference input passed a rising edge at release, so the pfd
        compared edge k with edge k and drove the delay to zero.
@@ -131,8 +134,10 @@ Cases from the second reading of the plan
      - understates DNL
      - Each latch's decision-time offset, measured under mismatch with the real tap edge, is added
        to its bin edge.
-     - dll, dnl_lsb
-     - not built (latch offset term pending)
+     - dll, dnl_lsb; latch, latch_flip_rise_ps over eight samples (row latch_offset)
+     - run. The flip point's systematic part is the same for every latch and moves every code edge
+       alike. Its random part (2.0 ps rms in the latch bench) is drawn as 3.0 ps rms for each latch
+       in the dll mismatch runs and added to its code edge, a statistical term.
    * - S3
      - The pd bench runs the logic through d_cosim and so leaves out its leakage.
      - understates pd current
@@ -140,3 +145,106 @@ Cases from the second reading of the plan
        clock stopped, at the same corner.
      - pd
      - not built (transistor logic pending)
+
+Findings on the first cut
+-------------------------
+
+The first cut's whole CI run, read as a design review on the schematic, gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - Static phase error -25.3 ps at ff_cold and 6.5 to 25.2 ps over the tt mismatch samples,
+       following the dump offset (1.3 to 24.7 mV) of an open-loop diode of 1.25/0.13 um.
+     - blocks phase error and DNL over mismatch
+     - Target 12 ps at every corner and sample. Three feedback holds of the dump node were built
+       and run (design notes, holding the dump node). None met the target without breaking the loop
+       gain or lock, so the open-loop diode stays.
+     - dll at every corner, rows phase_error and phase_error_mismatch; cp, row cp_match
+     - not met, pending with three recorded attempts
+   * - F2
+     - The wrap bin is the worst bin at every corner, because element 0 is 7 to 9 ps slower than
+       the others, and the latch offset is not in the figure.
+     - DNL margin
+     - Element 0 and the pfd's reference dummy each take a tap edge from a dummy of their own with a
+       tap's load. The latch offset enters the DNL in the mismatch runs.
+     - dll, dnl_lsb, dnl_inner_lsb, element0_excess_ps
+     - run. Every bin other than the wrap bin is within 0.05 LSB; the wrap bin follows the phase
+       error of F1.
+   * - F3
+     - One code 2 LSB off at ss_hot, four of ten at tt 1 LSB off.
+     - blocks codes and function at ss_hot
+     - Cause found in the record (design notes, codes at ss_hot): the bench's zero and the line's
+       INL from the wrap bin. The zero is now the converter's own code edge.
+     - tdc at every corner
+     - run
+   * - F4
+     - held_shift is judged at 0.30 V of control, where the loop never runs.
+     - wrong operating point
+     - A row at the lock point, held_shift_lock, with the line bench's own search for 78.125 ps.
+     - line, held_shift_lock_pct
+     - run
+   * - F5
+     - At ss_hot the ten measured cycles started while the error was still 36 ps.
+     - DNL and phase error partly measure settling
+     - The dll record is 165 ns, and the measured cycles start at 132 ns, after the dump node's tail.
+     - dll, settle_ps
+     - run
+   * - F6
+     - CI took 286 CPU minutes and 51.6 minutes, and the tdc run at ff_cold 39 of its 45 minutes,
+       before the extracted array adds about 40%.
+     - CI time-out
+     - The tdc schedule hangs seven intervals on one start and ends at 261 ns instead of 298. The two
+       configurations run side by side.
+     - CPU of every run, doc/simulation_cost.rst
+     - run
+
+Review of the array layout plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - L1
+     - Unshielded tap pairs add about 1.8 fF of coupling that counts twice, and the element at the
+       fastest control would take about 79 ps at ss_cold while the line bench keeps passing.
+     - tune_fast fails on the drawn array
+     - A vss wire between the two sides of every tap pair. The array configuration's row is the
+       extracted element delay at the fastest control at the slow corners.
+     - array, element_delay_ps (row element_delay_fast)
+     - run, not met: 83.0 ps at ss_hot and 85.2 ps at ss_cold with 6.0 to 7.3 fF on each tap side
+       (design notes, tap wiring of the drawn array)
+   * - L2
+     - refd and fb leave the array 220 um apart, about 120 ps of skew that no simulated netlist holds.
+     - phase error and ready
+     - refd and fb are routed inside the array as a matched pair to one exit.
+     - array extraction (refd 32.7 and 33.1 fF, fb 32.9 and 33.1 fF); dll on the extracted array
+     - drawn and extracted; the dll bench does not yet simulate the extracted array
+   * - L3
+     - An extracted netlist with a device for each finger makes the dll and tdc runs about 40% longer.
+     - CI time-out
+     - The tdc schedule was cut before extraction. The first extraction has 1,780 devices against
+       1,204 in the schematic.
+     - CPU of every run
+     - counted; the runs on the extracted array are not made yet
+   * - L4
+     - A wrap bin of 0.3 LSB before mismatch leaves 3 ps for the phase error to move between samples.
+     - dnl_mismatch
+     - Every bin within 0.2 LSB before mismatch and 12 ps of phase error on every sample.
+     - dll over the eight samples
+     - not met while F1 is open
