@@ -2,9 +2,10 @@ Simulation cost
 ===============
 
 Every bench runs ngspice on one thread with the KLU solver, gear integration and the default relative
-tolerance, and saves only the nodes it measures. The times below are the elapsed times of single runs
-taken from the run folders of one whole CI run on 2026-12-20, with eight runs sharing the machine's eight
-cores, so each is close to that run's CPU time.
+tolerance, and saves only the nodes it measures. The times below are the elapsed times of single runs,
+taken from the run folders of one whole CI run (`bash .ci/run` on a clean clone) on 2026-12-20, with
+eight runs sharing the machine's eight cores, so each is close to that run's CPU time. Every figure is
+for the schematic array.
 
 .. list-table::
    :header-rows: 1
@@ -15,51 +16,76 @@ cores, so each is close to that run's CPU time.
      - ss_hot
      - ss_cold
      - ff_cold
+     - limit
    * - line
-     - six transients of a few ns
-     - 27 s
-     - 26 s
-     - 48 s
-     - 29 s
+     - fast and slowest control, lock search, held rows
+     - 2.3 min
+     - 2.5 min
+     - 3.3 min
+     - 2.6 min
+     - 30 min
    * - dll
-     - 130 ns, about 1,350 devices
-     - 6.6 min
-     - 6.2 min
-     - 6.3 min
-     - 7.0 min
+     - 165 ns, about 1,370 devices
+     - 12.9 min
+     - 12.7 min
+     - 12.8 min
+     - 14.0 min
+     - 30 min
    * - dll, eight mismatch samples at tt
-     - 130 ns each
-     - 6.2 to 6.5 min each
+     - 165 ns each
+     - 10.4 to 13.2 min each
      -
      -
      -
+     - 30 min
    * - tdc
-     - 298 ns, about 1,470 devices and the logic in d_cosim
-     - 27.4 min
-     - 19.5 min
-     - 22.6 min
-     - 29.6 min
+     - 261 ns, about 1,490 devices and the logic in d_cosim
+     - 30.5 min
+     - 22.2 min
+     - 25.3 min
+     - 34.1 min
+     - 60 min
    * - power
      - 212 ns
-     - 19.9 min
+     - 25.1 min
      -
      -
      -
+     - 45 min
    * - pd
      - 20 ns, at 27 C and at 105 C
-     - 44 s
+     - 1.0 min
      -
      -
-     - 43 s (105 C)
+     - 1.1 min (105 C)
+     - 30 min
+   * - latch, eight mismatch samples at tt
+     - decision and flip-point searches
+     - 1.1 to 1.2 min each
+     -
+     -
+     -
+     - 30 min
+   * - pfd, cp, evin, clkin
+     - block benches
+     - 0.2 to 1.3 min each
+     -
+     -
+     -
+     - 30 min
 
-The plan budgets 12 minutes for the dll bench and 27 minutes for the tdc bench at tt. An earlier tdc
-run of 318 ns with the Sparse solver took 42 CPU minutes at tt, past the 30-minute ceiling, so the
-stimulus was cut to 298 ns (the eight intervals now fall into groups spanning 79.3 ns and 42.8 ns, and
-the two supply-step codes follow at once) and the solver changed to KLU, which took the dll bench from
-7.5 to 5.2 CPU minutes with identical time points. No devices were cut. The pfd, cp and latch
-benches are design benches with no row, so signoff does not run them in CI; each takes about a minute
-at one corner.
+The tdc bench ends at 261 ns instead of 298, because seven of its eight intervals now hang on one start.
+Its runs at tt and ff_cold still took 30.5 and 34.1 minutes, more than a third of the earlier 45-minute
+limit, on a machine that ran the dll bench about 1.5 times slower per simulated ns than the first whole CI
+run. Its limit is 60 minutes. The dll bench grew from 130 to 165 ns so that its measured cycles start
+after the pump's dump node has settled.
 
-The whole CI run, tests included, took 36.8 minutes of wall time and 205 CPU minutes on eight cores, and
-39.5 minutes when repeated.
-The tdc bench at ff_cold, the slowest single run at 29.6 minutes, sets the wall time.
+The array configuration (signoff/puftick_array.toml) ran beside the macro's: DRC 48 s, LVS 19 s,
+capacitance-only extraction 19 s, the extracted element delay at ss_hot and ss_cold 435 s and the planted
+layout fault 11 s. Its extraction has 1,780 devices against 1,204 in the schematic array, because each
+finger comes out as a device of its own. The dll and tdc runs on the extracted array are not made yet,
+and the plan expects them to cost about 40% more.
+
+Signoff starts the runs in the order of the rows, so the twelve dll runs take the cores first and the
+four tdc runs start after 13 minutes. The whole CI run took 48.5 minutes of wall time and 310 CPU
+minutes on eight cores, past the 45 minutes aimed at, before the extracted array adds its share.

@@ -23,39 +23,54 @@ opposite reference edges give the coarse code, and the output is stop minus star
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one whole CI run of
-`signoff run signoff/puftick.toml` on 2026-12-20, repeated with identical figures by a second whole
-CI run of the commit that added the codes and function rows to signoff/pending, at the
-corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
-ff_cold (1.32 V, -40 C). The mismatch figure is the worst of eight fixed-seed samples at tt. Rows that
-are not met are listed in signoff/pending, and the figures that the model, the logic netlist and the
-layout will give are not printed yet.
+Every figure of the first table is from the schematic, from one whole CI run (`bash .ci/run` on a clean
+clone) of the commit that removed the codes and function rows from signoff/pending, on 2026-12-20, at
+the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C). Mismatch figures are the worst of eight fixed-seed samples at tt. Rows that are
+not met are listed in signoff/pending, and the figures that the model and the logic netlist will give
+are not printed yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DLL static phase error (dll) | 23 ps | 14.2 | 7.4 | 16.5 | 25.3, not met |
-| fine-code DNL, worst bin (dll) | 0.5 LSB | 0.29 | 0.39 | 0.10 | 0.42 |
-| DNL over mismatch, worst of 8 samples (dll) | 0.5 LSB | 0.43 | | | |
-| wake-up, pd release to ready (tdc) | 500 ns | 69 | 112 | 92 | 62 |
-| first code after ready (tdc) | 1 LSB | 0 | 1 | 0 | 0 |
-| eight codes against the ideal quantiser (tdc) | 1 LSB | 1 | 2, not met | 0 | 1 |
-| conversions missing or more than 1 LSB off (tdc) | 0 | 0 | 1, not met | 0 | 0 |
-| code shift under a 50 mV supply step (tdc, stretch) | 1 LSB | 0 | 1 | 1 | 0 |
-| loop gain per cycle (dll) | 0.5 | 0.40 | 0.18 | 0.29 | 0.36 |
+| DLL static phase error (dll) | 23 ps | 19.0 | 3.7 | 11.6 | 35.5, not met |
+| phase error over mismatch, worst of 8 samples (dll, project row) | 23 ps | 33.4, not met | | | |
+| fine-code DNL, worst bin (dll) | 0.5 LSB | 0.22 | 0.03 | 0.13 | 0.42 |
+| DNL over mismatch, worst of 8 samples (dll) | 0.5 LSB | 0.45 | | | |
+| worst bin other than the wrap bin (dll) | | 0.022 | 0.010 | 0.013 | 0.047 |
+| wake-up, pd release to ready (tdc) | 500 ns | 69 | 112 | 92 | 64 |
+| first code after ready (tdc) | 1 LSB | 0 | 0 | 0 | 0 |
+| eight codes against the ideal quantiser (tdc) | 1 LSB | 1 | 1 | 1 | 0 |
+| conversions missing or more than 1 LSB off (tdc) | 0 | 0 | 0 | 0 | 0 |
+| code shift under a 50 mV supply step (tdc, stretch) | 1 LSB | 0 | 0 | 0 | 0 |
+| loop gain per cycle (dll) | 0.15 to 0.5 | 0.36 | 0.26 | 0.28 | 0.49 |
 | element delay, fastest control (line) | 78.125 ps max | 42.5 | 68.6 | 70.1 | 29.0 |
 | element delay, slowest control (line) | 78.125 ps min | 3,425 | 3,705 | 432,471 | 2,873 |
-| element delay change with both latches held, worst control (line, project row) | 0.8% | 1.66 | 1.64 | 1.90 | 1.48 |
-| power-down current (pd) | 0.5 uA | 0.045 | | | |
-| power-down current at 105 C (pd, stretch) | 2 uA | | | | 2.90, not met |
-| analog power, locked, 10 MHz conversions (power) | | 0.84 mW | | | |
+| held shift at the lock point (line, project row) | 0.8% | 0.40 | 0.43 | 0.52 | 0.37 |
+| held shift, worst control (line, project row) | 0.8% | 1.66 | 1.64 | 1.90 | 1.48, all not met |
+| charge pump UP against DN over the control range (cp, project row) | 2.3% | 23.1 | 19.8 | 24.1 | 27.3, all not met |
+| latch flip point, sigma of 8 samples (latch, project row) | 3 ps | 2.0 | | | |
+| power-down current (pd) | 0.5 uA | 0.046 | | | |
+| power-down current at 105 C (pd, stretch) | 2 uA | | | | 2.93, not met |
+| analog power, locked, 10 MHz conversions (power) | | 0.86 mW | | | |
 
-The main function at the typical corner (function_tt) is met: the tdc bench converts all ten intervals
-within 1 LSB of the ideal quantiser, ignores a start before ready and gives no code for a stop without a
-valid start. The first run ended SIGNOFF FAIL only on the codes and function rows at ss_hot, which were
-then added to signoff/pending, and the second ended SIGNOFF OPEN. Neither verdict is a sign-off.
+The main function holds at every corner: the tdc bench converts all ten intervals within 1 LSB of an
+ideal quantiser whose zero is the converter's own code edge, ignores a start before ready and gives no
+code for a stop without a valid start. The run ended SIGNOFF FAIL only on the two pending rows (codes,
+function) under which nothing failed any more. They were removed, and the whole CI run that followed is
+recorded in doc/simulation_cost.rst.
 
-The held-shift row of the design review is not met at any corner. It is worst at the slowest control
-(0.30 V, where an element takes 3.4 ns), and 0.5% at the fastest.
+The static phase error misses its row at ff_cold and on three of the eight mismatch samples. Matching
+the pfd's two input paths (element 0 now takes a tap edge) removed a 7.4 ps offset that had hidden part
+of the pump's error. Three feedback holds of the pump's dump node were built and missed the 12 ps target
+(doc/design_notes.rst, holding the dump node).
+
+The array is drawn (layout/array.py, 270.5 x 50.5 um, 36 columns) and passes DRC and LVS through
+signoff/puftick_array.toml, which extracts it with capacitance only (1,780 devices). Its one row, the
+extracted element delay at the fastest control, reads 83.0 ps at ss_hot and 85.2 ps at ss_cold against
+78.125 ps, because the drawn wiring puts 6.0 to 7.3 fF on each tap side. The macro's benches still
+simulate the schematic array.
+
+![array layout](doc/array_layout.png)
 
 The analog power leaves out the logic, whose transistor netlist is not simulated yet, so the active
 power row (1.5 mW) is pending. The power-down current leaves out the logic's leakage for the same
@@ -70,8 +85,8 @@ Two commands do all the set-up on a fresh machine with the tools listed below.
 | `make tdc` | runs the whole macro at the typical corner from power-down release and prints its codes |
 | `make test` | passes the tests: the measurement code (pytest) and the control logic (Icarus) |
 
-`bash .ci/run` runs what CI runs: the tests, then `signoff run` on each configuration in signoff/, then
-prints the open items of signoff/pending.
+`bash .ci/run` runs what CI runs: the tests, the array's layout script, then `signoff run` on each
+configuration in signoff/ (both at once), then prints the open items of signoff/pending.
 
 ## Sign-off
 
@@ -89,6 +104,7 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2_stdcell |
 | signoff | sign-off of every row |
 | Python 3 with pytest | bench scripts and their tests |
+| KLayout (Python module), Magic and netgen | the array layout, its DRC, LVS and extraction through signoff |
 
 ## Files
 
@@ -98,6 +114,7 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 | rtl/ | control logic and its d_cosim wrapper |
 | benches/ | the benches run by signoff and their measurement code |
 | scripts/ | the array netlist generator |
-| signoff/ | configuration, locked limits and the pending list |
+| layout/ | the array's layout script, which writes its GDS and LVS netlist into build/ |
+| signoff/ | the two configurations (the macro's benches, the drawn array), locked limits and the pending list |
 | tests/ | tests of the measurement code and the control logic, with their inputs in tests/cases/ |
 | doc/ | design review, design notes and simulation cost |
