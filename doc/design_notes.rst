@@ -184,11 +184,14 @@ the distance to the latches) or more drive in the element.
 Planted element fault
 ---------------------
 
-With the element's starving NMOS at minimum width, the line bench gives 417 ps at the fastest control
-at ss_cold, far past tune_fast, but its lock search finds no falling edge at tt and its slowest-control
-run finds no output edge within 3 us at ss_cold (the element takes about 55 us there). A run whose
-measures fail gives no figure, which is no catch, so the fault is not planted yet. A coarse window of
-400 us with a 1 us step limit stopped the fault-free run at ss_cold with timestep too small.
+With both starving NMOS of the element at minimum width, the line bench gives 417 ps at the fastest
+control at ss_cold, far past tune_fast, but its lock search finds no falling edge at tt and its
+slowest-control run finds no output edge within 3 us at ss_cold (the element takes about 55 us there).
+A run whose measures fail gives no figure, which is no catch. A coarse window of 400 us with a 1 us step
+limit stopped the fault-free run at ss_cold with timestep too small. The planted fault puts the starving
+NMOS of one half at minimum width, the slip of a device copied from a minimum one. The keepers, fed from
+the other half's starved source, keep the element switching, and the line bench measures every figure:
+tune_fast reads 151 ps at ss_cold and 80.9 ps at tt.
 
 Crossed corners
 ---------------
