@@ -70,6 +70,10 @@ extracted element delay at the fastest control, reads 83.0 ps at ss_hot and 85.2
 78.125 ps, because the drawn wiring puts 6.0 to 7.3 fF on each tap side. The macro's benches still
 simulate the schematic array.
 
+Two planted faults are patches that signoff applies to a copy: one start latch drawn on the wrong tap
+(tests/faults/start_latch_wrong_tap.patch), caught by LVS, and one starving NMOS of the element at
+minimum width (tests/faults/element_starve_min.patch), caught by tune_fast in the line bench.
+
 ![array layout](doc/array_layout.png)
 
 The analog power leaves out the logic, whose transistor netlist is not simulated yet, so the active
