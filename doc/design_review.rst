@@ -205,8 +205,8 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
      - The tdc schedule hangs seven intervals on one start and ends at 261 ns instead of 298. The two
        configurations run side by side.
      - CPU of every run, doc/simulation_cost.rst
-     - run, not met: 48.5 minutes of wall time and 310 CPU minutes on the schematic array, the tdc run
-       at ff_cold 34.1 minutes (limit now 60)
+     - run, not met: 50.7 minutes of wall time and 327 CPU minutes on the schematic array, the tdc run
+       at ff_cold 35.9 minutes (limit now 60)
 
 Review of the array layout plan
 -------------------------------
