@@ -55,10 +55,11 @@ are not printed yet.
 
 The main function holds at every corner: the tdc bench converts all ten intervals within 1 LSB of an
 ideal quantiser whose zero is the converter's own code edge, ignores a start before ready and gives no
-code for a stop without a valid start. That run ended SIGNOFF FAIL only on the two pending rows (codes,
-function) under which nothing failed any more. They were removed, and the whole CI run that followed
-gave the same figures and ended SIGNOFF OPEN for both configurations (50.7 minutes, doc/simulation_cost.rst).
-Neither verdict is a sign-off.
+code for a stop without a valid start. A whole CI run of the commit before, with the same figures, ended
+SIGNOFF FAIL only on the two pending rows (codes, function) under which nothing failed any more. With
+them removed, the run of the table ended SIGNOFF OPEN for both configurations in 50.7 minutes
+(doc/simulation_cost.rst). Neither verdict is a sign-off. The planted element fault was added after it
+and was checked by a run of the faults check alone.
 
 The static phase error misses its row at ff_cold and on three of the eight mismatch samples. Matching
 the pfd's two input paths (element 0 now takes a tap edge) removed a 7.4 ps offset that had hidden part
