@@ -27,16 +27,17 @@ test-rtl: build/rtl/tb_ctrl_0.vvp build/rtl/tb_ctrl_8.vvp build/rtl/tb_ctrl_20.v
 	@for image in $^; do vvp -n $$image | tee build/rtl/$$(basename $$image .vvp).log | grep -E '^(FAIL|rtl:)'; \
 	  grep -q '^rtl: 1 passed, 0 failed' build/rtl/$$(basename $$image .vvp).log || exit 1; done
 
-# one conversion run at one corner, printing its codes
-tdc:
+# one conversion run at one corner, printing its codes, on the drawn array
+tdc: layout
 	signoff sim signoff/puftick.toml tdc --corner $(CORNER) --samples 0
 
-sim:
+sim: layout
 	signoff sim signoff/puftick.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# the drawn array and its LVS netlist, into build/
+# the drawn array and bias block and their LVS netlists, into build/
 layout:
 	$(PYTHON) layout/array.py
+	$(PYTHON) layout/bias.py
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -10,14 +10,14 @@ RELEASE = 2e-9
 MEASURED_CYCLES = 10
 LOCK_LIMIT = 23e-12
 
-# The measured cycles run from 132 to 157 ns. The slowest lock (ss_hot) comes within 5 ps
-# of its settled error at 111 ns, and the pump's dump node, which settles over about 30 ns
-# after lock, still moves the error by about 2 ps across them. The events keep their
-# phase to the reference.
-MEASURE_END = 157e-9
-START_EVENT = 159.02e-9
-STOP_EVENT = 160.33e-9
-STOP_TIME = 165e-9
+# The measured cycles run from 107 to 132 ns. The slowest lock (ss_hot, extracted array)
+# comes within 5 ps of its settled error at 86 ns, and the pump's dump node, which settles
+# over about 30 ns after lock, still moves the error by about 1.5 ps across them. The
+# events keep their phase to the reference.
+MEASURE_END = 132e-9
+START_EVENT = 134.02e-9
+STOP_EVENT = 135.33e-9
+STOP_TIME = 140e-9
 
 # rms decision offset of one latch, the latch_offset row's limit
 # It is drawn for each latch of a mismatch sample, never simulated in this bench.
@@ -38,7 +38,7 @@ def deck(run):
              "v(xcore.refd_p) v(xcore.refd_n) v(xcore.fb_p) v(xcore.fb_n)")
     return "\n".join([
         "* puftick dll bench",
-        run.includes("puftick_array", "puftick_core"),
+        run.includes("puftick_core"),
         "vsupply supply 0 {vdd}",
         "rsupply supply vdd 0.5",
         f"vreference reference 0 pulse(0 {vdd} 0.95n 100p 100p 1.15n 2.5n)",

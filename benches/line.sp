@@ -40,13 +40,14 @@ xstop2 tap2_p tap2_n clock stop2 vdd vss puftick_latch
 xstart3 tap3_p tap3_n clock start3 vdd vss puftick_latch
 xstop3 tap3_p tap3_n clock stop3 vdd vss puftick_latch
 
-* wire, 3 fF a tap (20 um to the next column and down two latch rows)
-cwire1p tap1_p vss 3f
-cwire1n tap1_n vss 3f
-cwire2p tap2_p vss 3f
-cwire2n tap2_n vss 3f
-cwire3p tap3_p vss 3f
-cwire3n tap3_n vss 3f
+* wire, 5 fF a tap side: the drawn column's runs to both latches and the hop to the next column
+* less what the schematic devices carry, so that this bench's element matches the extracted array's
+cwire1p tap1_p vss 5f
+cwire1n tap1_n vss 5f
+cwire2p tap2_p vss 5f
+cwire2n tap2_n vss 5f
+cwire3p tap3_p vss 5f
+cwire3n tap3_n vss 5f
 
 * tap 4 load in place of a fifth element, its latches and wire
 xload4p tap4_p vss cap_cmim w=3u l=3u

@@ -191,7 +191,7 @@ def macro_deck(run, title, vvp, stimulus, saved, stop, step=20e-12):
     code = " ".join(f"code{k}" for k in range(10))
     return "\n".join([
         f"* puftick {title} bench",
-        run.includes("puftick_array", "puftick_core", "puftick"),
+        run.includes("puftick_core", "puftick"),
         run.logic_subckt(vvp),
         "rsupply supply vdd 0.5",
         "rreference reference clk_ref 50",

@@ -172,14 +172,43 @@ about 12 mV at the switching instants, and the pump's UP and DN currents differ 
 Tap wiring of the drawn array
 -----------------------------
 
-The extracted array gives 83.0 ps (ss_hot) and 85.2 ps (ss_cold) for the element at the fastest
-control, against 78.125 ps, where the line bench's schematic elements with 3 fF a tap side give 68.6
-and 70.1 ps. Extraction puts 7.3 fF on the p side and 6.0 fF on the n side of every tap. About 2.1 fF
+The extracted array gave 83.0 ps (ss_hot) and 85.2 ps (ss_cold) for the element at the fastest
+control, against 78.125 ps, where the line bench's schematic elements with 3 fF a tap side gave 68.6
+and 70.1 ps. Extraction put 7.3 fF on the p side and 6.0 fF on the n side of every tap. About 2.1 fF
 of that lies inside the element, 0.65 fF of it coupling between out_p and out_n through the keepers'
 own geometry, 0.6 fF in the two latch inputs, 2.4 fF in the runs to the latches and 0.5 to 1.5 fF in the
 hop to the next column. Moving the tap pair to Metal5 made it worse and straightening the wires saved
-0.1 fF. About 1.5 to 2 fF a side must go, which needs a shorter element (its 4 um starving fingers set
-the distance to the latches) or more drive in the element.
+0.1 fF.
+
+Two more causes came out of the extracted netlist itself. Magic writes each finger as a transistor
+of its own, and the kit's model gives four separate 2.5 um fingers 8.3 fF of drain capacitance where
+one 10 um transistor of four fingers has 6.3 fF (an ac run of both at ss_cold, 0.3 V on the drain), so
+the drawn starving devices load their source nodes more than the schematic's. The same starving
+device joined back into one four-finger transistor made the array 80.3 ps instead of 85.2 ps; the
+sign-off simulates Magic's netlist, so the elements must meet the row with the fingers apart.
+
+The fix is drive. The widths of the extracted devices were scaled in a copy of the extracted netlist
+and the array bench run at ss_cold (element delay at vdd - 0.25 V): the starving devices alone at 1.5
+times gave 79.6 ps, the main pair alone at 1.5 times 74.0 ps, at 1.75 times 71.8 ps and at 2 times
+70.6 ps; the starving devices at 1.25 times with the main pair at 1.5 or 1.75 times gave 69.7 and
+67.0 ps. The element is now the last of these: main pair 3.5 and 2.1 um, starving devices 20 and
+12.4 um, and the bias replica scaled with it (half the element, as before). Drawn, the element is
+2.3 um taller and each tap side carries 8.0 and 6.7 fF; the extracted array gives 67.3 ps at ss_cold
+and 65.6 ps at ss_hot, inside the plan's 70 ps. The line bench's wire estimate is now 5 fF a tap side,
+which puts its schematic element near the extracted one at the fastest control.
+
+Loop gain on the drawn array
+----------------------------
+
+With the resized element on the extracted array, the dll bench at ff_cold gave a loop gain of 0.198,
+against 0.49 on the schematic array with the old element. The vbn node now carries about 1.3 pF of
+starving gates and 177 fF of strap (extraction) where the pump's 150 fF loop capacitor sat beside
+1.07 pF, and the extracted line locks at 0.546 V, higher on the control curve, where the element's
+delay changes less per volt. The phase error there was 23.9 ps. The pump is now 1.5 times its first
+width in every device, its dump holder with it, so its current rises by half at the same current
+densities and ratios. At ff_cold the loop gain is then 0.43 (limit 0.5), the lock time 49 ns, the phase
+error 18.9 ps and the dump offset 19.5 mV (24.5 mV before); at ss_hot 0.29, 77 ns, 3.4 ps and 18.6 mV
+(dll bench, extracted array, one run each).
 
 Planted element fault
 ---------------------
@@ -205,6 +234,13 @@ holds (tune_fast at most 68.6 ps, lock windows at least 75 ps, the start-up hold
 1.08 V, mended as above, after which it locks there at 0.461 V. The pump's UP and DN mismatch and the
 dump offset at these crossings lie within their spread at the locked corners (2.4% and 13.8 mV at lock
 at fast, hot and 1.08 V).
+
+The element and the pump were resized after those runs (tap wiring of the drawn array, loop gain on
+the drawn array), so the line and cp benches were run again at the same four crossings. The line works
+at each: tune_fast 27.8 to 64.3 ps, tune_slow 397 ps at the least (fast, hot, 1.08 V) and held_shift_lock
+0.16 to 0.27%. The pump locks its own search at each, at 0.46 to 0.66 V, with UP and DN within 3.9% and
+the dump within 21.4 mV of vctrl at lock. No block failed at a crossing, so no crossed configuration was
+needed.
 
 Second pole at vbp
 ------------------

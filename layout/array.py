@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -17,7 +16,27 @@ TAPS = 32
 PITCH = 7.4
 HALF = PITCH / 2
 TAP_X = 0.6
-LATCH_Y = 9.4
+
+# element finger widths, as cells/puftick_element.spice: main 3.5u and 2.1u, starving 20u and 12.4u, two and four fingers
+MAIN_P_F = 1.75
+MAIN_N_F = 1.05
+STARVE_P_F = 5.0
+STARVE_N_F = 3.1
+# the element's heights follow from its fingers: joins of the starved sources, then the starving devices
+MAIN_P_Y = 0.31
+MAIN_N_Y = -0.31 - MAIN_N_F
+P_JOIN = MAIN_P_Y + MAIN_P_F + 0.19
+STARVE_P_Y = P_JOIN + 0.4
+P_TOP = STARVE_P_Y + STARVE_P_F
+N_JOIN = MAIN_N_Y - 0.19
+STARVE_N_Y = N_JOIN - 0.38 - STARVE_N_F
+N_BOTTOM = STARVE_N_Y
+VSS_Y = N_BOTTOM - 1.03
+VDD_Y = P_TOP + 1.2
+LATCH_Y = max(P_TOP + 3.5, -(N_BOTTOM - 3.62) + 0.5)
+# vbp and vbn straps, as (bottom, right edge, top) of a column
+VBP_STRAP = (P_TOP + 2.0, PITCH / 2, P_TOP + 3.0)
+VBN_STRAP = (N_BOTTOM - 3.62, PITCH / 2, N_BOTTOM - 1.62)
 PAD_X = 2.93
 HOP_N_Y = 2.3
 HOP_P_Y = -2.0
@@ -34,9 +53,10 @@ REF_P_Y = -3.8
 REF_N_Y = 3.1
 REF_BRANCH_Y = 1.0
 LOAD_WIDTH = 0.8
-CHANNEL = {"shield": [-21.5, -23.1, -24.7], "p": -22.3, "n": -23.9}
-EDGE_BOTTOM = -27.3
-EDGE_TOP = 23.0
+SHIELD_TOP = -(LATCH_Y + INV_Y + 4.0) - 0.75
+CHANNEL = {"shield": [SHIELD_TOP, SHIELD_TOP - 1.6, SHIELD_TOP - 3.2], "p": SHIELD_TOP - 0.8, "n": SHIELD_TOP - 2.4}
+EDGE_BOTTOM = SHIELD_TOP - 5.8
+EDGE_TOP = LATCH_Y + 13.6
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -133,18 +153,18 @@ def gates(width, fingers):
 # element half: the starved inverter in_n to out_p and the keeper that drives out_n
 def draw_element_half():
     cell = layout.create_cell("puftick_element_half")
-    starve_p = pcell("pmos", w="16u", l="0.13u", ng="4")
-    main_p = pcell("pmos", w="2u", l="0.13u", ng="2")
-    main_n = pcell("nmos", w="1.2u", l="0.13u", ng="2")
-    starve_n = pcell("nmos", w="10u", l="0.13u", ng="4")
+    starve_p = pcell("pmos", w=f"{4 * STARVE_P_F:g}u", l="0.13u", ng="4")
+    main_p = pcell("pmos", w=f"{2 * MAIN_P_F:g}u", l="0.13u", ng="2")
+    main_n = pcell("nmos", w=f"{2 * MAIN_N_F:g}u", l="0.13u", ng="2")
+    starve_n = pcell("nmos", w=f"{4 * STARVE_N_F:g}u", l="0.13u", ng="4")
     keep_p = pcell("pmos", w="0.15u", l="0.13u", ng="1")
     keep_n = pcell("nmos", w="0.15u", l="0.13u", ng="1")
 
     starve_x, main_x, keep_x = -3.0, -2.6, -1.0
-    place(cell, main_p, main_x, 0.31)
-    place(cell, main_n, main_x, -0.91)
-    place(cell, starve_p, starve_x, 1.9)
-    place(cell, starve_n, starve_x, -3.98)
+    place(cell, main_p, main_x, MAIN_P_Y)
+    place(cell, main_n, main_x, MAIN_N_Y)
+    place(cell, starve_p, starve_x, STARVE_P_Y)
+    place(cell, starve_n, starve_x, STARVE_N_Y)
     place(cell, keep_p, keep_x, 0.31)
     place(cell, keep_n, keep_x, -0.61)
 
@@ -168,33 +188,34 @@ def draw_element_half():
 
     # starved sources
     for x in (main[0], main[2]):
-        box(cell, "m1", x - 0.08, 1.2, x + 0.08, 1.7)
-        box(cell, "m1", x - 0.08, -1.3, x + 0.08, -0.8)
+        box(cell, "m1", x - 0.08, P_JOIN - 0.3, x + 0.08, P_JOIN + 0.2)
+        box(cell, "m1", x - 0.08, N_JOIN - 0.2, x + 0.08, MAIN_N_Y + 0.11)
     for x in (starve[1], starve[3]):
-        box(cell, "m1", x - 0.08, 1.5, x + 0.08, 2.0)
-        box(cell, "m1", x - 0.08, -1.58, x + 0.08, -1.1)
-    box(cell, "m1", keep[0] - 0.08, 0.5, keep[0] + 0.08, 1.7)
-    box(cell, "m1", keep[0] - 0.08, -1.3, keep[0] + 0.08, -0.5)
-    box(cell, "m1", main[0] - 0.08, 1.5, keep[0] + 0.08, 1.7)
-    box(cell, "m1", main[0] - 0.08, -1.3, keep[0] + 0.08, -1.1)
+        box(cell, "m1", x - 0.08, P_JOIN, x + 0.08, P_JOIN + 0.5)
+        box(cell, "m1", x - 0.08, N_JOIN - 0.48, x + 0.08, N_JOIN)
+    box(cell, "m1", keep[0] - 0.08, 0.5, keep[0] + 0.08, P_JOIN + 0.2)
+    box(cell, "m1", keep[0] - 0.08, N_JOIN - 0.2, keep[0] + 0.08, -0.5)
+    box(cell, "m1", main[0] - 0.08, P_JOIN, keep[0] + 0.08, P_JOIN + 0.2)
+    box(cell, "m1", main[0] - 0.08, N_JOIN - 0.2, keep[0] + 0.08, N_JOIN)
 
     # rails
     for x in (starve[0], starve[2], starve[4]):
-        box(cell, "m1", x - 0.08, 5.8, x + 0.08, 6.7)
-        box(cell, "m1", x - 0.08, -4.8, x + 0.08, -3.9)
+        box(cell, "m1", x - 0.08, P_TOP - 0.1, x + 0.08, P_TOP + 0.8)
+        box(cell, "m1", x - 0.08, N_BOTTOM - 0.82, x + 0.08, N_BOTTOM + 0.08)
 
     # bias gates, pads and jumpers to the straps
     bias_last = starve_x + gates(4, 4)[-1]
-    box(cell, "poly", -3.48, 5.97, bias_last + 0.065, 6.27)
-    box(cell, "poly", -3.48, -4.35, bias_last + 0.065, -4.05)
-    gate_pad(cell, -3.33, 6.12)
-    gate_pad(cell, -3.33, -4.2)
-    via(cell, -3.33, 6.12, "m1", "m3")
-    via(cell, -3.33, -4.2, "m1", "m3")
-    wire(cell, "m3", -3.33, 6.12, -3.33, 8.4)
-    wire(cell, "m3", -3.33, -4.2, -3.33, -6.6)
-    via(cell, -3.33, 8.4, "m2", "m3")
-    via(cell, -3.33, -6.6, "m2", "m3")
+    top_pad, bottom_pad = P_TOP + 0.22, N_BOTTOM - 0.22
+    box(cell, "poly", -3.48, top_pad - 0.15, bias_last + 0.065, top_pad + 0.15)
+    box(cell, "poly", -3.48, bottom_pad - 0.15, bias_last + 0.065, bottom_pad + 0.15)
+    gate_pad(cell, -3.33, top_pad)
+    gate_pad(cell, -3.33, bottom_pad)
+    via(cell, -3.33, top_pad, "m1", "m3")
+    via(cell, -3.33, bottom_pad, "m1", "m3")
+    wire(cell, "m3", -3.33, top_pad, -3.33, P_TOP + 2.5)
+    wire(cell, "m3", -3.33, bottom_pad, -3.33, N_BOTTOM - 2.62)
+    via(cell, -3.33, P_TOP + 2.5, "m2", "m3")
+    via(cell, -3.33, N_BOTTOM - 2.62, "m2", "m3")
     return cell
 
 
@@ -217,17 +238,17 @@ def draw_element():
         wire(cell, "m3", sign * WIRE_X, -1.6, sign * WIRE_X, 1.6)
 
     # wells, implants, taps, rails and straps
-    box(cell, "nwell", -HALF, 0, HALF, 7.84)
-    box(cell, "psd", -3.25, 0.13, 3.25, 6.3)
-    place(cell, pcell("ntap1", w=f"{PITCH - 0.4:.2f}u", l="1u"), -HALF + 0.2, 6.6)
-    place(cell, pcell("ptap1", w=f"{PITCH - 0.4:.2f}u", l="0.78u"), -HALF + 0.2, -5.4)
-    box(cell, "m2", -HALF, 6.7, HALF, 7.5)
-    box(cell, "m2", -HALF, -5.3, HALF, -4.72)
+    box(cell, "nwell", -HALF, 0, HALF, P_TOP + 1.94)
+    box(cell, "psd", -3.25, 0.13, 3.25, P_TOP + 0.4)
+    place(cell, pcell("ntap1", w=f"{PITCH - 0.4:.2f}u", l="1u"), -HALF + 0.2, P_TOP + 0.7)
+    place(cell, pcell("ptap1", w=f"{PITCH - 0.4:.2f}u", l="0.78u"), -HALF + 0.2, N_BOTTOM - 1.42)
+    box(cell, "m2", -HALF, VDD_Y - 0.4, HALF, VDD_Y + 0.4)
+    box(cell, "m2", -HALF, VSS_Y - 0.29, HALF, VSS_Y + 0.29)
     for x in (-2.5, -1.0, 1.0, 2.5):
-        via(cell, x, 7.1, "m1", "m2")
-        via(cell, x, -5.01, "m1", "m2")
-    box(cell, "m2", -HALF, 7.9, HALF, 8.9)
-    box(cell, "m2", -HALF, -7.6, HALF, -5.6)
+        via(cell, x, VDD_Y, "m1", "m2")
+        via(cell, x, VSS_Y, "m1", "m2")
+    box(cell, "m2", -HALF, *VBP_STRAP)
+    box(cell, "m2", -HALF, *VBN_STRAP)
     return cell
 
 
@@ -364,7 +385,7 @@ def draw_column(element, latch, with_latches, load=None):
         for y in (-reach, reach):
             wire(cell, "m3", sign * TAP_X, y, sign * WIRE_X, y, width=0.3)
     wire(cell, "m3", 0, -LATCH_Y - 0.39, 0, LATCH_Y + 0.39)
-    via(cell, 0, -5.01, "m2", "m3")
+    via(cell, 0, VSS_Y, "m2", "m3")
 
     if load:
         place(cell, load.cell_index(), 0, LATCH_Y)
@@ -380,8 +401,8 @@ def draw_column(element, latch, with_latches, load=None):
             via(cell, RAIL_X, sign * (LATCH_Y + INV_Y), "m1", "m3")
         wire(cell, "m3", -RAIL_X, -top, -RAIL_X, top)
         wire(cell, "m3", RAIL_X, -LATCH_Y - INV_Y, RAIL_X, LATCH_Y + INV_Y)
-        via(cell, RAIL_X, 7.1, "m2", "m3")
-        via(cell, -RAIL_X, -5.01, "m2", "m3")
+        via(cell, RAIL_X, VDD_Y, "m2", "m3")
+        via(cell, -RAIL_X, VSS_Y, "m2", "m3")
     return cell
 
 
@@ -433,7 +454,8 @@ def draw_array(path, columns=TAPS + 4):
         hop(top, xs[k], xs[k - 1])
 
     # straps and rails out to the edge
-    for low, high, name in ((7.9, 8.9, "vbp"), (-7.6, -5.6, "vbn"), (6.7, 7.5, "vdd")):
+    for low, high, name in ((VBP_STRAP[0], VBP_STRAP[2], "vbp"), (VBN_STRAP[0], VBN_STRAP[2], "vbn"),
+                            (VDD_Y - 0.4, VDD_Y + 0.4, "vdd")):
         box(top, "m2", entry, low, left, high)
         label(top, "m2", name, entry + 0.3, (low + high) / 2)
 
@@ -493,9 +515,9 @@ def draw_array(path, columns=TAPS + 4):
     box(top, "m1", ring_left - ring + 0.09, ring_top + 0.09, ring_right + ring - 0.09, ring_top + ring - 0.09)
     box(top, "m1", ring_left - ring + 0.09, ring_bottom - ring + 0.09, ring_left - 0.09, ring_top + ring - 0.09)
     box(top, "m1", ring_right + 0.09, ring_bottom - ring + 0.09, ring_right + ring - 0.09, ring_top + ring - 0.09)
-    box(top, "m1", ring_left - ring + 0.1, -5.3, ring_left + 0.4, -4.72)
-    box(top, "m2", ring_left - ring + 0.1, -5.3, left, -4.72)
-    via(top, ring_left - ring / 2, -5.01, "m1", "m2")
+    box(top, "m1", ring_left - ring + 0.1, VSS_Y - 0.29, ring_left + 0.4, VSS_Y + 0.29)
+    box(top, "m2", ring_left - ring + 0.1, VSS_Y - 0.29, left, VSS_Y + 0.29)
+    via(top, ring_left - ring / 2, VSS_Y, "m1", "m2")
     label(top, "m1", "vss", ring_left - ring / 2, 0)
 
     layout.write(path)
@@ -503,11 +525,11 @@ def draw_array(path, columns=TAPS + 4):
 
 
 def schematic(path):
-    # the array netlist without its estimated wire loads, with the cells it instantiates
+    # the array netlist with the cells it instantiates, for LVS
     lines = []
     for name in ("puftick_element", "puftick_latch", "puftick_array"):
         with open(os.path.join(ROOT, "cells", f"{name}.spice")) as handle:
-            lines += [line for line in handle.read().splitlines() if not re.match(r"c(wire|ref|line|pfdin|spine)", line)]
+            lines += handle.read().splitlines()
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -518,8 +540,8 @@ def write_test(kind, path):
     if kind == "element":
         cell = element
         ports = [("m4", "in_n", -PAD_X, 0), ("m4", "in_p", PAD_X, 0), ("m3", "out_p", -WIRE_X, 0),
-                 ("m3", "out_n", WIRE_X, 0), ("m2", "vbp", 0, 8.4), ("m2", "vbn", 0, -6.6),
-                 ("m2", "vdd", 0, 7.1), ("m2", "vss", 0, -5.01)]
+                 ("m3", "out_n", WIRE_X, 0), ("m2", "vbp", 0, P_TOP + 2.5), ("m2", "vbn", 0, N_BOTTOM - 2.62),
+                 ("m2", "vdd", 0, VDD_Y), ("m2", "vss", 0, VSS_Y)]
     elif kind == "latch":
         cell = draw_latch()
         ports = [("m3", "in_p", INNER_PAD, 1.505), ("m3", "in_n", -INNER_PAD, 1.505), ("m2", "clk", 0, sum(SPINE_Y) / 2),
@@ -527,8 +549,8 @@ def write_test(kind, path):
     else:
         cell = draw_column(element, draw_latch(), True)
         ports = [("m4", "in_n", -PAD_X, 0), ("m4", "in_p", PAD_X, 0), ("m3", "out_p", -WIRE_X, 0),
-                 ("m3", "out_n", WIRE_X, 0), ("m2", "vbp", 0, 8.4), ("m2", "vbn", 0, -6.6),
-                 ("m2", "vdd", 0, 7.1), ("m2", "vss", 0, -5.01),
+                 ("m3", "out_n", WIRE_X, 0), ("m2", "vbp", 0, P_TOP + 2.5), ("m2", "vbn", 0, N_BOTTOM - 2.62),
+                 ("m2", "vdd", 0, VDD_Y), ("m2", "vss", 0, VSS_Y),
                  ("m2", "clk_start", 0, LATCH_Y + sum(SPINE_Y) / 2), ("m2", "clk_stop", 0, -LATCH_Y - sum(SPINE_Y) / 2),
                  ("m3", "q_start", -0.58, LATCH_Y + Q_Y), ("m3", "q_stop", -0.58, -LATCH_Y - Q_Y)]
         cell.name = "puftick_column"

@@ -5,22 +5,18 @@ import sys
 
 TAPS = 32
 
-# estimated wire loads, from the planned column pitch of about 5 um
-TAP_WIRE_FF = 2.0
-REF_WIRE_FF = 20.0
-SPINE_FF_PER_COLUMN = 0.8
+# Wire loads are not estimated here: the macro's benches simulate the drawn array as
+# extracted (layout/array.py), and this netlist is its LVS schematic.
 
 # width of a latch's input device, puftick_latch xip
 LATCH_INPUT_UM = 0.4
 
 
 def tap_load(node):
-    """Stands in for the two latches and the wire of a tap."""
+    """Stands in for the two latches of a tap."""
     return [
         f"xload_{node}_p vss {node}_p vss vss sg13_lv_nmos w={2 * LATCH_INPUT_UM}u l=0.13u ; two latch input gates",
         f"xload_{node}_n vss {node}_n vss vss sg13_lv_nmos w={2 * LATCH_INPUT_UM}u l=0.13u ; as xload_{node}_p",
-        f"c{node}_p {node}_p vss {TAP_WIRE_FF}f",
-        f"c{node}_n {node}_n vss {TAP_WIRE_FF}f",
     ]
 
 
@@ -34,13 +30,9 @@ def netlist():
         f"+ {therm_stop}",
         "+ vdd vss",
         "",
-        "* reference pair along the element row",
-        f"cref_p ref_p vss {REF_WIRE_FF}f",
-        f"cref_n ref_n vss {REF_WIRE_FF}f",
-        "",
         "* dummies at the input end",
         "* Two dummies share the reference, one for the line and one for the pfd, and each",
-        "* output carries one element, a latch pair's input load and wire like a tap, so that",
+        "* output carries one element and a latch pair's input load like a tap, so that",
         "* element 0 and the pfd's reference dummy see tap edges.",
         "xdummy_in ref_p ref_n line_p line_n vbp vbn vdd vss puftick_element",
         "xdummy_in_pfd ref_p ref_n pfdin_p pfdin_n vbp vbn vdd vss puftick_element",
@@ -55,17 +47,11 @@ def netlist():
             f"xelement{k} {inputs} tap{k}_p tap{k}_n vbp vbn vdd vss puftick_element",
             f"xstart{k} tap{k}_p tap{k}_n row_start therm_start{k} vdd vss puftick_latch",
             f"xstop{k} tap{k}_p tap{k}_n row_stop therm_stop{k} vdd vss puftick_latch",
-            f"cwire{k}_p tap{k}_p vss {TAP_WIRE_FF}f",
-            f"cwire{k}_n tap{k}_n vss {TAP_WIRE_FF}f",
         ]
     lines += [
         "",
         "* dummy at the output end, the feedback path to the pfd",
         f"xdummy_out tap{TAPS - 1}_p tap{TAPS - 1}_n fb_p fb_n vbp vbn vdd vss puftick_element",
-        "",
-        "* row clock spines",
-        f"cspine_start row_start vss {SPINE_FF_PER_COLUMN * TAPS:.1f}f",
-        f"cspine_stop row_stop vss {SPINE_FF_PER_COLUMN * TAPS:.1f}f",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
