@@ -63,9 +63,9 @@ Findings on the plan
      - degrades codes
      - The latch input pair is small, so the held state changes the tap load by 0.8% at most.
      - line, held_shift_pct (row held_shift); tdc, a stop 5 ns after a start near tap 31
-     - run. At the lock point (row held_shift_lock) the shift is 0.37 to 0.52%. held_shift_pct, the
-       worst of the fastest and slowest controls, is 1.48 to 1.90% at 0.30 V, where an element takes
-       3.4 ns and the loop never runs, and is pending.
+     - run. At the lock point (row held_shift_lock) the shift is 0.23 to 0.33% with the resized
+       element. held_shift_pct, the worst of the fastest and slowest controls, is 0.58 to 1.07% at
+       0.30 V, where an element takes 3.4 ns or more and the loop never runs, and is pending.
    * - R7
      - Lock samplers fired by the line-input edge centred their window on their own clock delay, so
        a locked line read out of window and ready never rose.
@@ -167,9 +167,12 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
      - blocks phase error and DNL over mismatch
      - Target 12 ps at every corner and sample. Three feedback holds of the dump node were built
        and run (design notes, holding the dump node). None met the target without breaking the loop
-       gain or lock, so the open-loop diode stays.
+       gain or lock, so the open-loop diode stays. The pump is now 1.5 times its first width, for
+       loop gain beside the resized element (design notes, loop gain on the drawn array).
      - dll at every corner, rows phase_error and phase_error_mismatch; cp, row cp_match
-     - not met, pending with three recorded attempts
+     - run on the extracted array. The phase_error row holds at every corner (14.8, 4.1, 20.1 and
+       18.9 ps at tt, ss_hot, ss_cold and ff_cold) but not the 12 ps target; over the eight tt
+       samples 9.9 to 26.1 ps, sample 2 past 23 ps, pending with three recorded attempts
    * - F2
      - The wrap bin is the worst bin at every corner, because element 0 is 7 to 9 ps slower than
        the others, and the latch offset is not in the figure.
@@ -177,8 +180,9 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
      - Element 0 and the pfd's reference dummy each take a tap edge from a dummy of their own with a
        tap's load. The latch offset enters the DNL in the mismatch runs.
      - dll, dnl_lsb, dnl_inner_lsb, element0_excess_ps
-     - run. Every bin other than the wrap bin is within 0.05 LSB; the wrap bin follows the phase
-       error of F1.
+     - run on the extracted array. Every bin other than the wrap bin is within 0.034 LSB before
+       mismatch, and element 0 is within -1.2 to +0.2 ps of the others; the wrap bin follows the
+       phase error of F1.
    * - F3
      - One code 2 LSB off at ss_hot, four of ten at tt 1 LSB off.
      - blocks codes and function at ss_hot
@@ -195,8 +199,10 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
    * - F5
      - At ss_hot the ten measured cycles started while the error was still 36 ps.
      - DNL and phase error partly measure settling
-     - The dll record is 165 ns, and the measured cycles start at 132 ns, after the dump node's tail.
-     - dll, settle_ps
+     - The measured cycles start after the dump node's tail. On the extracted array with the
+       resized pump the slowest lock (ss_hot) is within 5 ps at 86 ns, so the record is 140 ns with
+       cycles from 107 ns.
+     - dll, settle_ps, lock_ns
      - run
    * - F6
      - CI took 286 CPU minutes and 51.6 minutes, and the tdc run at ff_cold 39 of its 45 minutes,
@@ -205,8 +211,8 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
      - The tdc schedule hangs seven intervals on one start and ends at 261 ns instead of 298. The two
        configurations run side by side.
      - CPU of every run, doc/simulation_cost.rst
-     - run, not met: 50.7 minutes of wall time and 327 CPU minutes on the schematic array, the tdc run
-       at ff_cold 35.9 minutes (limit now 60)
+     - run, not met: 77.3 minutes of wall time and 467 CPU minutes with the extracted array, the tdc
+       run at ff_cold 52.3 minutes (limit now 90); within the 120 minutes of CI, past the 45 aimed at
 
 Review of the array layout plan
 -------------------------------
@@ -226,26 +232,29 @@ Review of the array layout plan
        fastest control would take about 79 ps at ss_cold while the line bench keeps passing.
      - tune_fast fails on the drawn array
      - A vss wire between the two sides of every tap pair. The array configuration's row is the
-       extracted element delay at the fastest control at the slow corners.
+       extracted element delay at the fastest control at the slow corners. The drawn wiring still
+       put 6.0 to 7.3 fF on each tap side (85.2 ps at ss_cold), so the element's main pair and
+       starving devices were widened (design notes, tap wiring of the drawn array).
      - array, element_delay_ps (row element_delay_fast)
-     - run, not met: 83.0 ps at ss_hot and 85.2 ps at ss_cold with 6.0 to 7.3 fF on each tap side
-       (design notes, tap wiring of the drawn array)
+     - run, met: 65.6 ps at ss_hot and 67.3 ps at ss_cold extracted, 8.0 and 6.7 fF on the tap sides
    * - L2
      - refd and fb leave the array 220 um apart, about 120 ps of skew that no simulated netlist holds.
      - phase error and ready
      - refd and fb are routed inside the array as a matched pair to one exit.
-     - array extraction (refd 32.7 and 33.1 fF, fb 32.9 and 33.1 fF); dll on the extracted array
-     - drawn and extracted; the dll bench does not yet simulate the extracted array
+     - array extraction (refd 33.3 fF, fb 33.5 fF on the p side); dll on the extracted array
+     - run: the dll, tdc, power and pd benches simulate the extracted array
    * - L3
      - An extracted netlist with a device for each finger makes the dll and tdc runs about 40% longer.
      - CI time-out
-     - The tdc schedule was cut before extraction. The first extraction has 1,780 devices against
-       1,204 in the schematic.
+     - The tdc schedule was cut before extraction, and the dll record from 165 to 140 ns after it.
+       The extraction has 1,780 devices against 1,204 in the schematic.
      - CPU of every run
-     - counted; the runs on the extracted array are not made yet
+     - run: dll at ff_cold 14.4 to 16.4 minutes beside few runs; in CI the tdc at ff_cold 52.3
+       minutes against 35.9 before (doc/simulation_cost.rst)
    * - L4
      - A wrap bin of 0.3 LSB before mismatch leaves 3 ps for the phase error to move between samples.
      - dnl_mismatch
      - Every bin within 0.2 LSB before mismatch and 12 ps of phase error on every sample.
      - dll over the eight samples
-     - not met while F1 is open
+     - run, not met while F1 is open: the wrap bin is 0.07 to 0.25 LSB over the corners (ss_cold
+       0.25, ff_cold 0.22) and dnl_mismatch 0.40 at worst, within its 0.5 LSB row

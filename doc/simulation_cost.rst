@@ -3,9 +3,10 @@ Simulation cost
 
 Every bench runs ngspice on one thread with the KLU solver, gear integration and the default relative
 tolerance, and saves only the nodes it measures. The times below are the elapsed times of single runs,
-taken from the run folders of the last whole CI run (`bash .ci/run` on a clean clone, with the locked
-files beside it) on 2026-12-20, with eight runs sharing the machine's eight cores, so each is close to
-that run's CPU time. Every figure is for the schematic array.
+taken from the run folders of the last whole CI run (`bash .ci/run` on a clean clone of commit bbc08e8,
+with the locked files beside it) on 2026-12-20, with eight or more runs sharing the machine's eight
+cores, so each is close to that run's CPU time. The dll, tdc, power and pd benches simulate the
+extracted array; the block benches simulate schematic cells.
 
 .. list-table::
    :header-rows: 1
@@ -19,75 +20,75 @@ that run's CPU time. Every figure is for the schematic array.
      - limit
    * - line
      - fast and slowest control, lock search, held rows
-     - 2.2 min
-     - 2.2 min
+     - 2.6 min
+     - 2.7 min
+     - 3.7 min
      - 2.8 min
-     - 2.4 min
      - 30 min
    * - dll
-     - 165 ns, about 1,370 devices
-     - 13.1 min
-     - 12.1 min
-     - 12.8 min
-     - 14.4 min
-     - 30 min
+     - 140 ns, 1,780 extracted array devices and the other blocks
+     - 19.4 min
+     - 18.9 min
+     - 19.0 min
+     - 21.1 min
+     - 40 min
    * - dll, eight mismatch samples at tt
-     - 165 ns each
-     - 12.8 to 13.5 min each
+     - 140 ns each
+     - 16.1 to 19.5 min each
      -
      -
      -
-     - 30 min
+     - 40 min
    * - tdc
-     - 261 ns, about 1,490 devices and the logic in d_cosim
-     - 32.9 min
-     - 24.9 min
-     - 28.3 min
-     - 35.9 min
-     - 60 min
+     - 261 ns, the extracted array and the logic in d_cosim
+     - 47.4 min
+     - 38.5 min
+     - 42.6 min
+     - 52.3 min
+     - 90 min
    * - power
      - 212 ns
-     - 23.0 min
+     - 36.9 min
      -
      -
      -
-     - 45 min
+     - 60 min (50 in that run)
    * - pd
      - 20 ns, at 27 C and at 105 C
-     - 1.0 min
+     - 1.6 min
      -
      -
-     - 1.1 min (105 C)
+     - 1.7 min (105 C)
      - 30 min
    * - latch, eight mismatch samples at tt
      - decision and flip-point searches
-     - 1.1 to 1.3 min each
+     - 1.2 to 1.4 min each
      -
      -
      -
      - 30 min
    * - pfd, cp, evin, clkin
      - block benches
-     - 0.2 to 1.5 min each
+     - 0.2 to 1.7 min each
      -
      -
      -
      - 30 min
 
-The tdc bench ends at 261 ns instead of 298, because seven of its eight intervals now hang on one start.
-Its runs at tt and ff_cold still took 32.9 and 35.9 minutes, less than a third below the earlier
-45-minute limit, on a machine that ran the dll bench about 1.5 times slower per simulated ns than the first whole CI
-run. Its limit is 60 minutes. The dll bench grew from 130 to 165 ns so that its measured cycles start
-after the pump's dump node has settled.
+The array configuration (signoff/puftick_array.toml) ran beside the macro's: DRC 54 s and LVS 16 s for
+the array and the bias block, capacitance-only extraction 16 s, the extracted element delay at ss_hot
+and ss_cold 8.6 minutes each, and the planted layout fault 22 s. The extraction has 1,780 transistors in
+the array against 1,204 in its schematic, because each finger comes out as a device of its own.
 
-The array configuration (signoff/puftick_array.toml) ran beside the macro's: DRC 46 s, LVS 22 s,
-capacitance-only extraction 22 s, the extracted element delay at ss_hot and ss_cold 377 s and the planted
-layout fault 13 s. Its extraction has 1,780 devices against 1,204 in the schematic array, because each
-finger comes out as a device of its own. The dll and tdc runs on the extracted array are not made yet,
-and the plan expects them to cost about 40% more.
+On the extracted array the dll run at ff_cold took 16.4 minutes against 14.4 on the schematic array, in
+runs with a few others beside it; in the CI run, with every core busy, 21.1. The tdc run at ff_cold
+took 52.3 minutes against 35.9 on the schematic array in the CI run before, and the power run 36.9
+against 23.0. The dll record is now 140 ns instead of 165, because the loop on the resized pump locks
+within 77 ns at every corner (82 ns on mismatch sample 1) and its measured cycles start at 107 ns.
 
 Signoff starts the runs in the order of the rows, so the twelve dll runs take the cores first and the
-four tdc runs start after 13 minutes. The whole CI run took 50.7 minutes of wall time and 327 CPU
-minutes on eight cores (48.5 and 310 in the run before it), past the 45 minutes aimed at, before the
-extracted array adds its share. The planted element fault, added after that run, reruns the line bench
-at the four corners, which took a further few minutes in a run of the faults check alone.
+four tdc runs start after about 20 minutes. The whole CI run took 77.3 minutes of wall time and 467 CPU
+minutes on eight cores, past the 45 minutes aimed at, and within the 120 minutes that CI allows. Its
+longest path is the first eight dll runs followed by the tdc run at ff_cold. The power run used 36.9 of
+its 50 minutes, less than a third below them, so its limit is now 60 minutes; the tdc runs used at
+most 52.3 of 90 and the dll runs 21.1 of 40.

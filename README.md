@@ -23,54 +23,63 @@ opposite reference edges give the coarse code, and the output is stop minus star
 
 ## Results
 
-Every figure of the first table is from the schematic, from one whole CI run (`bash .ci/run` on a clean
-clone) of the commit that removed the codes and function rows from signoff/pending, on 2026-12-20, at
-the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
-ff_cold (1.32 V, -40 C). Mismatch figures are the worst of eight fixed-seed samples at tt. Rows that are
-not met are listed in signoff/pending, and the figures that the model and the logic netlist will give
-are not printed yet.
+Every figure of the first table is from one whole CI run (`bash .ci/run` on a clean clone of commit
+bbc08e8, with the locked files beside it) on 2026-12-20, at the corners of the locked limits: tt (1.2 V,
+27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The dll, tdc, power
+and pd figures are from the extracted array (capacitance only) with every other block as a schematic;
+the line, cp and latch figures are from schematic cells. Mismatch figures are the worst of eight
+fixed-seed samples at tt. Rows that are not met are listed in signoff/pending, and the figures that the
+model and the logic netlist will give are not printed yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DLL static phase error (dll) | 23 ps | 19.0 | 3.7 | 11.6 | 35.5, not met |
-| phase error over mismatch, worst of 8 samples (dll, project row) | 23 ps | 33.4, not met | | | |
-| fine-code DNL, worst bin (dll) | 0.5 LSB | 0.22 | 0.03 | 0.13 | 0.42 |
-| DNL over mismatch, worst of 8 samples (dll) | 0.5 LSB | 0.45 | | | |
-| worst bin other than the wrap bin (dll) | | 0.022 | 0.010 | 0.013 | 0.047 |
-| wake-up, pd release to ready (tdc) | 500 ns | 69 | 112 | 92 | 64 |
-| first code after ready (tdc) | 1 LSB | 0 | 0 | 0 | 0 |
-| eight codes against the ideal quantiser (tdc) | 1 LSB | 1 | 1 | 1 | 0 |
-| conversions missing or more than 1 LSB off (tdc) | 0 | 0 | 0 | 0 | 0 |
-| code shift under a 50 mV supply step (tdc, stretch) | 1 LSB | 0 | 0 | 0 | 0 |
-| loop gain per cycle (dll) | 0.15 to 0.5 | 0.36 | 0.26 | 0.28 | 0.49 |
-| element delay, fastest control (line) | 78.125 ps max | 42.5 | 68.6 | 70.1 | 29.0 |
-| element delay, slowest control (line) | 78.125 ps min | 3,425 | 3,705 | 432,471 | 2,873 |
-| held shift at the lock point (line, project row) | 0.8% | 0.40 | 0.43 | 0.52 | 0.37 |
-| held shift, worst control (line, project row) | 0.8% | 1.66 | 1.64 | 1.90 | 1.48, all not met |
-| charge pump UP against DN over the control range (cp, project row) | 2.3% | 23.1 | 19.8 | 24.1 | 27.3, all not met |
+| DLL static phase error (dll, extracted) | 23 ps | 14.8 | 4.1 | 20.1 | 18.9 |
+| phase error over mismatch, worst of 8 samples (dll, extracted, project row) | 23 ps | 26.1, not met | | | |
+| fine-code DNL, worst bin (dll, extracted) | 0.5 LSB | 0.17 | 0.07 | 0.25 | 0.22 |
+| DNL over mismatch, worst of 8 samples (dll, extracted) | 0.5 LSB | 0.40 | | | |
+| worst bin other than the wrap bin (dll, extracted) | | 0.020 | 0.012 | 0.018 | 0.034 |
+| wake-up, pd release to ready (tdc, extracted) | 500 ns | 59 | 89 | 72 | 59 |
+| first code after ready (tdc, extracted) | 1 LSB | 0 | 0 | 0 | 0 |
+| eight codes against the ideal quantiser (tdc, extracted) | 1 LSB | 1 | 1 | 1 | 1 |
+| conversions missing or more than 1 LSB off (tdc, extracted) | 0 | 0 | 0 | 0 | 0 |
+| code shift under a 50 mV supply step (tdc, extracted, stretch) | 1 LSB | 1 | 1 | 0 | 1 |
+| loop gain per cycle (dll, extracted) | 0.15 to 0.5 | 0.24 | 0.30 | 0.30 | 0.43 |
+| element delay, fastest control (array config, extracted) | 78.125 ps max | | 65.6 | 67.3 | |
+| element delay, fastest control (line, schematic) | 78.125 ps max | 40.0 | 64.3 | 65.8 | 27.8 |
+| element delay, slowest control (line, schematic) | 78.125 ps min | 4,293 | 4,465 | 541,773 | 3,649 |
+| held shift at the lock point (line, project row) | 0.8% | 0.24 | 0.27 | 0.33 | 0.23 |
+| held shift, worst control (line, project row) | 0.8% | 0.96 | 0.99 | 1.07 | 0.58; three not met |
+| charge pump UP against DN over the control range (cp, project row) | 2.3% | 23.1 | 19.5 | 24.7 | 27.5, all not met |
+| charge pump UP against DN at the lock point (cp) | | 0.6 | 1.2 | 3.8 | 3.9 |
 | latch flip point, sigma of 8 samples (latch, project row) | 3 ps | 2.0 | | | |
-| power-down current (pd) | 0.5 uA | 0.046 | | | |
-| power-down current at 105 C (pd, stretch) | 2 uA | | | | 2.93, not met |
-| analog power, locked, 10 MHz conversions (power) | | 0.86 mW | | | |
+| power-down current (pd, extracted) | 0.5 uA | 0.061 | | | |
+| power-down current at 105 C (pd, extracted, stretch) | 2 uA | | | | 3.60, not met |
+| analog power, locked, 10 MHz conversions (power, extracted) | | 1.43 mW | | | |
 
-The main function holds at every corner: the tdc bench converts all ten intervals within 1 LSB of an
-ideal quantiser whose zero is the converter's own code edge, ignores a start before ready and gives no
-code for a stop without a valid start. A whole CI run of the commit before, with the same figures, ended
-SIGNOFF FAIL only on the two pending rows (codes, function) under which nothing failed any more. With
-them removed, the run of the table ended SIGNOFF OPEN for both configurations in 50.7 minutes
-(doc/simulation_cost.rst). Neither verdict is a sign-off. The planted element fault was added after it
-and was checked by a run of the faults check alone.
+The main function holds at every corner on the extracted array: the tdc bench converts all ten
+intervals within 1 LSB of an ideal quantiser whose zero is the converter's own code edge, ignores a
+start before ready and gives no code for a stop without a valid start. The run of the table ended
+SIGNOFF OPEN for the macro's configuration and SIGNOFF PASS for the array's, in 77.3 minutes of wall
+time (doc/simulation_cost.rst). Only the second is a sign-off. The planted element fault and the planted
+layout fault were both caught in that run.
 
-The static phase error misses its row at ff_cold and on three of the eight mismatch samples. Matching
-the pfd's two input paths (element 0 now takes a tap edge) removed a 7.4 ps offset that had hidden part
-of the pump's error. Three feedback holds of the pump's dump node were built and missed the 12 ps target
-(doc/design_notes.rst, holding the dump node).
+The static phase error holds its row at every corner but misses the plan's 12 ps target, and misses the
+row on one of the eight mismatch samples (sample 2, 26.1 ps). Three feedback holds of the pump's dump
+node were built and missed the target (doc/design_notes.rst, holding the dump node). To meet the drawn
+array's element delay, the element's main pair and starving devices were widened and the pump was
+made 1.5 times wider for loop gain (design notes, tap wiring of the drawn array and loop gain on the
+drawn array). With the drawn wiring they raised the analog power from 0.86 mW (schematic array) to
+1.43 mW (extracted array) at tt, which leaves 0.07 mW of
+the 1.5 mW active power row for the control logic, whose transistor netlist is not simulated yet.
 
-The array is drawn (layout/array.py, 270.5 x 50.5 um, 36 columns) and passes DRC and LVS through
-signoff/puftick_array.toml, which extracts it with capacitance only (1,780 devices). Its one row, the
-extracted element delay at the fastest control, reads 83.0 ps at ss_hot and 85.2 ps at ss_cold against
-78.125 ps, because the drawn wiring puts 6.0 to 7.3 fF on each tap side. The macro's benches still
-simulate the schematic array.
+The array is drawn (layout/array.py, 270.5 x 54.0 um, 36 columns) and so is the bias block
+(layout/bias.py, 31.5 x 16.7 um). Both pass DRC and LVS through signoff/puftick_array.toml, which
+extracts them with capacitance only (1,780 transistors in the array, one for each drawn finger) and
+judges the extracted element delay at the fastest control: 67.3 ps at ss_cold and 65.6 ps at ss_hot
+against 78.125 ps (the plan's target is 70 ps). That configuration ended SIGNOFF PASS in the run of the
+table. Every macro bench (dll, tdc, power, pd) simulates the extracted array; the block benches keep
+schematic cells, the line bench with 5 fF of wire on each tap side, the drawn column's wiring outside
+the element.
 
 Two planted faults are patches that signoff applies to a copy: one start latch drawn on the wrong tap
 (tests/faults/start_latch_wrong_tap.patch), caught by LVS, and one starving NMOS of the element at
@@ -80,7 +89,7 @@ minimum width (tests/faults/element_starve_min.patch), caught by tune_fast in th
 
 The analog power leaves out the logic, whose transistor netlist is not simulated yet, so the active
 power row (1.5 mW) is pending. The power-down current leaves out the logic's leakage for the same
-reason.
+reason; the stretch row at 105 C already misses without it (3.60 uA against 2 uA).
 
 ## Getting started
 
@@ -88,10 +97,10 @@ Two commands do all the set-up on a fresh machine with the tools listed below.
 
 | command | what it does |
 |---|---|
-| `make tdc` | runs the whole macro at the typical corner from power-down release and prints its codes |
+| `make tdc` | draws the array and bias block, then runs the whole macro on the extracted array at the typical corner from power-down release and prints its codes |
 | `make test` | passes the tests: the measurement code (pytest) and the control logic (Icarus) |
 
-`bash .ci/run` runs what CI runs: the tests, the array's layout script, then `signoff run` on each
+`bash .ci/run` runs what CI runs: the tests, the layout scripts, then `signoff run` on each
 configuration in signoff/ (both at once), then prints the open items of signoff/pending.
 
 ## Sign-off
@@ -110,7 +119,7 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2_stdcell |
 | signoff | sign-off of every row |
 | Python 3 with pytest | bench scripts and their tests |
-| KLayout (Python module), Magic and netgen | the array layout, its DRC, LVS and extraction through signoff |
+| KLayout (Python module), Magic and netgen | the array and bias layouts, their DRC, LVS and extraction through signoff |
 
 ## Files
 
@@ -120,7 +129,7 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 | rtl/ | control logic and its d_cosim wrapper |
 | benches/ | the benches run by signoff and their measurement code |
 | scripts/ | the array netlist generator |
-| layout/ | the array's layout script, which writes its GDS and LVS netlist into build/ |
+| layout/ | the array's and the bias block's layout scripts, which write their GDS and LVS netlists into build/ |
 | signoff/ | the two configurations (the macro's benches, the drawn array), locked limits and the pending list |
 | tests/ | tests of the measurement code and the control logic, with their inputs in tests/cases/ |
 | doc/ | design review, design notes and simulation cost |
