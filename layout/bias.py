@@ -4,7 +4,7 @@
 Each transistor stands upright in one row, NMOS on the left and PMOS in one well on the
 right, with the resistor last. Every terminal climbs on its own Metal3 wire to a Metal2
 bus of its net above the row, so no two wires of different nets share a layer where they
-cross. The block has nothing to match: its replica sets vbp for all 34 columns alike.
+cross. The block has nothing to match: its replica sets vbp for every column alike.
 """
 
 import importlib.util
