@@ -183,9 +183,10 @@ hop to the next column. Moving the tap pair to Metal5 made it worse and straight
 Two more causes came out of the extracted netlist itself. Magic writes each finger as a transistor
 of its own, and the kit's model gives four separate 2.5 um fingers 8.3 fF of drain capacitance where
 one 10 um transistor of four fingers has 6.3 fF (an ac run of both at ss_cold, 0.3 V on the drain), so
-the drawn starving devices load their source nodes more than the schematic's. The same starving
-device joined back into one four-finger transistor made the array 80.3 ps instead of 85.2 ps; the
-sign-off simulates Magic's netlist, so the elements must meet the row with the fingers apart.
+the drawn starving devices load their source nodes more than the schematic's. With the fingers of
+every transistor in a copy of the extracted netlist joined back into one device each, the array gave
+80.3 ps instead of 85.2 ps; the sign-off simulates Magic's netlist, so the elements must meet the row
+with the fingers apart.
 
 The fix is drive. The widths of the extracted devices were scaled in a copy of the extracted netlist
 and the array bench run at ss_cold (element delay at vdd - 0.25 V): the starving devices alone at 1.5
