@@ -1,6 +1,6 @@
 .subckt puftick_cp up upb dn dnb pd vbn vbp vctrl vdd vss
 * reference from the replica gate
-* 1u on vbp, about 8 uA at tt and 12 uA at ss, tracks the line slope better than the replica current itself
+* 1u on vbp, about 10 uA at tt and 11 to 12 uA at ss (a quarter of the cp bench's Icp at lock), tracks the line slope better than the replica current itself
 * The pump is 1.5 times its first width throughout, for loop gain beside the drawn array's starving gates.
 xpr rd vbp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpe nbias pd rd vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -23,7 +23,7 @@ xsd1 vctrl dn nd vss sg13_lv_nmos w=6u l=0.13u ng=4
 xsd2 dump dnb nd vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * dump held at vctrl
-* a copy of the replica pull-up feeds a copy of its starving device, about 29 uA at tt
+* a copy of the replica pull-up feeds a copy of its starving device, 1.5 times the first holder (19 uA at tt)
 xpd dd vbp vdd vdd sg13_lv_pmos w=3u l=0.13u
 xpde dump pd dd vdd sg13_lv_pmos w=1.5u l=0.13u
 xndump dump dump vss vss sg13_lv_nmos w=1.86u l=0.13u

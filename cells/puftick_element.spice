@@ -3,7 +3,7 @@
 xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; with the main pair, 67 ps extracted at ss_cold and vdd - 0.25 V
 xp1 out_p in_n sp1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ; outdrives the drawn tap wiring, shared drain halves its junction
 xn1 out_p in_n sn1 vss sg13_lv_nmos w=2.1u l=0.13u ng=2 ; with xp1, the next tap's gate load
-xsn1 sn1 vbn vss vss sg13_lv_nmos w=12.4u l=0.13u ng=4 ; 1.6 um2 keeps mismatch near 1.1 ps
+xsn1 sn1 vbn vss vss sg13_lv_nmos w=12.4u l=0.13u ng=4 ; 1.6 um2, more than the 1.3 um2 that kept mismatch near 1.2 ps
 
 * starved inverter, in_p to out_n
 xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4

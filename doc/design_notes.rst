@@ -198,6 +198,16 @@ times gave 79.6 ps, the main pair alone at 1.5 times 74.0 ps, at 1.75 times 71.8
 and 65.6 ps at ss_hot, inside the plan's 70 ps. The line bench's wire estimate is now 5 fF a tap side,
 which puts its schematic element near the extracted one at the fastest control.
 
+Bias block layout
+-----------------
+
+The first draw of the bias block failed DRC (Gat.b, GatPoly space 0.18 um, and Gat.e, GatPoly area,
+at the 0.15 um NMOS) and LVS (an NMOS gate on a net of its own instead of pd). The kit's PCell draws a
+device under 0.3 um wide as a dogbone whose gate ends 0.105 um below the active, where wider devices
+end 0.18 um below it (the PCell's shapes, listed layer by layer), so the gate bar drawn 0.18 um below
+the active missed it. layout/bias.py now places each gate bar against the PCell's own poly and the top
+of each device from its own active, and the block passes both checks.
+
 Loop gain on the drawn array
 ----------------------------
 
