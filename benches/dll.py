@@ -4,6 +4,8 @@ import os
 import sys
 
 import measure
+import model
+from jitter import element_jitter
 from puftick_sim import LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
 
 RELEASE = 2e-9
@@ -35,7 +37,7 @@ def deck(run):
     taps = " ".join(f"v({tap_node(k, 'p')}) v({tap_node(k, 'n')})" for k in range(TAPS))
     saved = (f"v(xcore.xarray.line_p) v(xcore.xarray.line_n) {taps} v(xcore.vctrl) v(xcore.xcp.dump) "
              "v(xcore.row_start) v(xcore.row_stop) v(lock_a) v(lock_b) "
-             "v(xcore.refd_p) v(xcore.refd_n) v(xcore.fb_p) v(xcore.fb_n)")
+             "v(xcore.refd_p) v(xcore.refd_n) v(xcore.fb_p) v(xcore.fb_n) v(clk_logic)")
     return "\n".join([
         "* puftick dll bench",
         run.includes("puftick_core"),
@@ -160,6 +162,7 @@ def main():
     wrap = []
     latch_terms = []
     excess = []
+    row_periods = []
     for entry, _ in measured:
         period_edges = []
         for k in range(TAPS):
@@ -173,6 +176,7 @@ def main():
         if not following:
             raise SimError("no following period")
         excess.append(measure.first_excess(measure.element_delays(entry, period_edges)))
+        row_periods.append((model.reference_before(entry), period_edges))
         for row in ("start", "stop"):
             plain = measure.dnl(period_edges, following[0], arrivals[row])
             values = measure.dnl(period_edges, following[0], arrivals[row], offsets[row])
@@ -190,7 +194,34 @@ def main():
     first = measured[0][0]
     dump = [d - c for t, d, c in zip(time, wave["v(xcore.xcp.dump)"], wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]
     figure("dump_offset_mv", abs(measure.mean(dump)) * 1e3)
-    figure("vctrl_lock_v", measure.mean([c for t, c in zip(time, wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END]))
+    locked_control = measure.mean([c for t, c in zip(time, wave["v(xcore.vctrl)"]) if first <= t <= MEASURE_END])
+    figure("vctrl_lock_v", locked_control)
+
+    # element jitter at the locked control, an estimate from .noise
+    jitter = element_jitter(run, locked_control)
+    figure("jitter_ps", jitter * 1e12)
+
+    # the model with this record's figures
+    try:
+        gain = measure.loop_gain([e - settled for _, e in pairs], 5e-12, 200e-12)
+    except measure.MeasureError:
+        gain = None
+        failed.append("model_inl_lsb and model_precision_ps: the model needs the loop gain")
+    if gain is not None:
+        parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "jitter_ps": jitter * 1e12, "seed": model.SEED,
+                  "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12}
+        for row in ("start", "stop"):
+            parameters[f"tap_{row}_ps"], parameters[f"arrival_{row}_ps"] = model.tap_delays(row_periods, arrivals[row],
+                                                                                   offsets[row])
+        clock = measure.crossings(time, wave["v(clk_logic)"], level=vdd / 2, band=0.1 * vdd, after=first)
+        parameters["clock_offset_ps"] = model.clock_offset([t for t in clock if t <= MEASURE_END],
+                                                       parameters["tap_start_ps"][0])
+        parameters["window_early_ps"], parameters["window_late_ps"] = model.lock_windows(margins)
+        inl, dnl, precision, record = model.linearity_and_precision(run.directory, parameters)
+        figure("model_inl_lsb", abs(inl))
+        figure("model_dnl_lsb", abs(dnl))
+        figure("model_precision_ps", precision)
+        print(f"model run: {len(record.codes)} codes, {record.cpu_seconds:.1f} CPU s", file=sys.stderr)
 
     for line in failed:
         print(f"not measured: {line}", file=sys.stderr)

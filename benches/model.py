@@ -412,10 +412,11 @@ def pair_in_order(record, count):
 
 def linearity_and_precision(directory, values, hits=DENSITY_HITS, trials=PRECISION_TRIALS,
                             intervals=None, dither=True, phases=None):
-    """One model run: four code-density records, then the precision sweep.
+    """One model run: a code-density record at each start phase, then the precision sweep.
 
     Returns the worst INL and DNL over the phases (sign kept), the worst precision in ps,
-    and the run's record.
+    and the run's record. With no phases or no intervals, that part is not run and its
+    figures are None.
     """
     if intervals is None:
         intervals = intervals_over_range(PRECISION_INTERVALS)
@@ -429,9 +430,12 @@ def linearity_and_precision(directory, values, hits=DENSITY_HITS, trials=PRECISI
         events += section
         sections.append(len(stops))
         offset += length
-    section, precision_stops, length = precision_stimulus(intervals, trials, PRECISION_STEP, dither, SEED, offset)
-    events += section
-    events.append((offset + length + TAIL_PS, "end"))
+    precision_stops = []
+    if intervals:
+        section, precision_stops, length = precision_stimulus(intervals, trials, PRECISION_STEP, dither, SEED, offset)
+        events += section
+        offset += length
+    events.append((offset + TAIL_PS, "end"))
     record = run_model(directory, "model", values, events)
     codes = pair_in_order(record, sum(sections) + len(precision_stops))
 
@@ -443,5 +447,76 @@ def linearity_and_precision(directory, values, hits=DENSITY_HITS, trials=PRECISI
         inl_worst.append(measure.worst(inl))
         dnl_worst.append(measure.worst(dnl))
         first += count
-    _, worst_precision = precision(precision_stops, codes[first:])
+    worst_precision = precision(precision_stops, codes[first:])[1] if intervals else None
+    if not sections:
+        return None, None, worst_precision, record
     return measure.worst(inl_worst), measure.worst(dnl_worst), worst_precision, record
+
+
+# parameters from a bench's record
+
+def reference_before(when, first=REFERENCE_EDGE_PS * 1e-12, period=PERIOD_PS * 1e-12):
+    """The latest reference pin crossing at or before when, in s."""
+    if when < first:
+        raise measure.MeasureError(f"{when} s is before the first reference edge")
+    return first + math.floor((when - first) / period + 1e-9) * period
+
+
+def tap_delays(periods, arrivals, offsets=None):
+    """The model's tap delays of one row and its clock arrival, in ps, over locked periods.
+
+    periods holds, for each period, its reference pin crossing and the 32 rising tap
+    crossings, in s. A latch whose clock arrives d after the event pin and needs its tap
+    risen o before it reads high has its code edge at tap - d + o in pin time, as in the
+    dll bench's DNL. The model takes one arrival for the row, their mean, so its first
+    delay runs from the reference pin to tap 0's code edge plus that arrival.
+    """
+    if not periods:
+        raise measure.MeasureError("no periods")
+    if offsets is None:
+        offsets = [0.0] * TAPS
+    if len(arrivals) != TAPS or len(offsets) != TAPS:
+        raise measure.MeasureError(f"one arrival and one offset for each of {TAPS} taps are needed")
+    arrival = measure.mean(arrivals)
+    sums = [0.0] * TAPS
+    for reference, edges in periods:
+        if len(edges) != TAPS:
+            raise measure.MeasureError(f"{len(edges)} tap edges, not {TAPS}")
+        seen = [t - d + o for t, d, o in zip(edges, arrivals, offsets)]
+        delays = [seen[0] + arrival - reference] + [b - a for a, b in zip(seen, seen[1:])]
+        if min(delays) <= 0.0:
+            raise measure.MeasureError("taps out of order")
+        sums = [s + d for s, d in zip(sums, delays)]
+    return [s / len(periods) * 1e12 for s in sums], arrival * 1e12
+
+
+def clock_offset(clock_edges, first_delay_ps, period=PERIOD_PS * 1e-12):
+    """Logic clock's rising edge after tap 0's code edge, in ps, within half a period either way.
+
+    Each clock edge is taken after its latest reference pin crossing, and first_delay_ps is
+    the start row's first tap delay.
+    """
+    if not clock_edges:
+        raise measure.MeasureError("no clock edges")
+    delays = [t - reference_before(t) for t in clock_edges]
+    # edges a hair either side of a reference crossing would average to half a period
+    guide = delays[0]
+    delays = [d - period * round((d - guide) / period) for d in delays]
+    offset = measure.mean(delays) * 1e12 - first_delay_ps
+    return (offset + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+
+
+def lock_windows(margins):
+    """Early and late window margins in ps, midway in the dll bench's (inside, outside) bounds.
+
+    A side that the approach never left is taken one element from the settled error, the
+    delay of the replica element behind each sampler.
+    """
+    windows = []
+    for side in ("early", "late"):
+        if side in margins:
+            inside, outside = margins[side]
+            windows.append(0.5 * (inside + outside) * 1e12)
+        else:
+            windows.append(LSB_PS)
+    return windows

@@ -4,7 +4,9 @@ import os
 import sys
 
 import measure
-from puftick_sim import (LSB, PERIOD, Run, SimError, edge_source, figure, macro_deck, main_guard, read_raw,
+import model
+from jitter import element_jitter
+from puftick_sim import (LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, macro_deck, main_guard, read_raw,
                          reference_source, run_ngspice)
 
 PHASE_A = int(os.environ.get("PUFTICK_PHASE_A", "0"))
@@ -32,6 +34,14 @@ LATENCY = 7e-9
 
 TAP0 = ("v(xtdc.xcore.xarray.tap0_p)", "v(xtdc.xcore.xarray.tap0_n)")
 
+# the line for the model's parameters: its input, the other taps and the logic clock
+LINE_IN = ("v(xtdc.xcore.xarray.line_p)", "v(xtdc.xcore.xarray.line_n)")
+TAPS_AFTER = tuple((f"v(xtdc.xcore.xarray.tap{k}_p)", f"v(xtdc.xcore.xarray.tap{k}_n)") for k in range(1, TAPS))
+CLOCK = "v(xtdc.clk_logic)"
+
+# locked periods for the model's tap delays, just ahead of the main start
+MODEL_PERIODS = 4
+
 
 def schedule():
     starts = [EARLY_START, MAIN_START, SECOND_START]
@@ -56,7 +66,8 @@ def deck(run, vvp):
     vdd = run.vdd
     starts, stops, _ = schedule()
     saved = (f"v(ready) v(valid) v(over) {' '.join(f'v(code{k})' for k in range(10))} "
-             f"{' '.join(TAP0)} v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) v(xtdc.xcore.vctrl)")
+             f"{' '.join(TAP0)} v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) v(xtdc.xcore.vctrl) "
+             f"{' '.join(LINE_IN)} {' '.join(' '.join(pair) for pair in TAPS_AFTER)} {CLOCK}")
     stimulus = [
         f"vsupply supply 0 pwl(0 {vdd} {STEP_TIME * 1e9:.3f}n {vdd} {STEP_TIME * 1e9 + 1:.3f}n {vdd + STEP})",
         reference_source(vdd),
@@ -204,6 +215,7 @@ def main():
         return measure.owner(t, stops, LATENCY)
 
     results = []
+    transistor_codes = []
     errors += len([c for c in codes if owner(c[0]) in (None, LONE_STOP)])
     for index, (start, stop) in enumerate(conversions):
         found = [c for c in codes if owner(c[0]) == stop]
@@ -211,6 +223,7 @@ def main():
         if len(found) != 1:
             errors += 1 if not found else len(found) - 1
             results.append(None)
+            transistor_codes.append(None)
             print(f"conversion {index}: {len(found)} valid pulses", file=sys.stderr)
             continue
         _, value, over = found[0]
@@ -221,6 +234,7 @@ def main():
         if abs(error) > 1 or over:
             errors += 1
         results.append(error)
+        transistor_codes.append(value)
 
     figure("function_errors", errors)
     main_count = len(MAIN_INTERVALS) + len(SECOND_INTERVALS)
@@ -232,6 +246,75 @@ def main():
     step_errors = results[main_count:]
     if all(e is not None for e in step_errors):
         figure("code_shift_lsb", max(abs(e) for e in step_errors))
+
+    # the model on the same pin edges, with this record's figures
+    parameters = model_parameters(run, wave, insertion, aperture, vctrl)
+    if parameters is None:
+        return
+    events = [(RELEASE * 1e12, "release")]
+    events += sorted([(t * 1e12, "start") for t in starts] + [(t * 1e12, "stop") for t in stops])
+    events.append((STOP_TIME * 1e12, "end"))
+    record = model.run_model(run.directory, "model", parameters, events)
+    model_codes = []
+    for start, stop in conversions:
+        found = [code for t, code, _ in record.codes if measure.owner(t * 1e-12, stops, LATENCY) == stop]
+        if len(found) != 1:
+            raise model.ModelError(f"the model gave {len(found)} codes for the stop at {stop * 1e9:.2f} ns")
+        model_codes.append(found[0])
+    print("model codes: " + " ".join(str(c) for c in model_codes), file=sys.stderr)
+    if None in transistor_codes:
+        print("model_agreement_lsb: a conversion has no transistor code", file=sys.stderr)
+        return
+    figure("model_agreement_lsb", model.agreement(model_codes, transistor_codes))
+
+
+def model_parameters(run, wave, insertion, aperture, vctrl):
+    """The model's parameters from this record: locked taps ahead of the main start, the loop
+    from release, the latch aperture and row insertions already measured, and the element's
+    jitter. The lock windows are not in this record, so each is one element."""
+    time = wave["time"]
+    vdd = run.vdd
+    band = 0.2 * vdd
+
+    def edges(pair):
+        return measure.crossings(time, measure.difference(wave[pair[0]], wave[pair[1]]), band=band, after=RELEASE)
+
+    line_in = edges(LINE_IN)
+    taps = [edges(TAP0)] + [edges(pair) for pair in TAPS_AFTER]
+    errors = measure.phase_errors(line_in, taps[-1], PERIOD)
+    pairs = [(t, e) for t, e in zip(line_in, errors) if t < MAIN_START - PERIOD]
+    if len(pairs) < MODEL_PERIODS + 2:
+        raise SimError("too few line edges ahead of the main start")
+    locked = pairs[-MODEL_PERIODS:]
+    settled = measure.mean([e for _, e in locked])
+    try:
+        gain = measure.loop_gain([e - settled for _, e in pairs], 5e-12, 200e-12)
+    except measure.MeasureError as error:
+        print(f"model_agreement_lsb: no loop gain for the model ({error})", file=sys.stderr)
+        return None
+
+    periods = []
+    for entry, _ in locked:
+        period_edges = []
+        for k in range(TAPS):
+            expected = entry + (k + 1) * LSB
+            nearest = min(taps[k], key=lambda t: abs(t - expected))
+            if abs(nearest - expected) > PERIOD / 4:
+                raise SimError(f"tap {k} has no edge near {expected}")
+            period_edges.append(nearest)
+        periods.append((model.reference_before(entry), period_edges))
+
+    jitter = element_jitter(run, vctrl)
+    parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "jitter_ps": jitter * 1e12, "seed": model.SEED,
+                  "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12,
+                  "window_early_ps": model.LSB_PS, "window_late_ps": model.LSB_PS}
+    for row, delay in zip(("start", "stop"), insertion):
+        parameters[f"tap_{row}_ps"], parameters[f"arrival_{row}_ps"] = model.tap_delays(periods, [delay] * TAPS,
+                                                                                       [aperture] * TAPS)
+    clock = measure.crossings(time, wave[CLOCK], level=vdd / 2, band=0.1 * vdd, after=locked[0][0])
+    parameters["clock_offset_ps"] = model.clock_offset([t for t in clock if t < MAIN_START],
+                                                       parameters["tap_start_ps"][0])
+    return parameters
 
 
 if __name__ == "__main__":

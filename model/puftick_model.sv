@@ -248,14 +248,19 @@ module puftick_model (
 
   // tap states at a latch clock
   // Each tap is high for half a period after its rising edge. Only an edge within reach of
-  // the sample time can change a decision. Such an edge draws its jitter, accumulated along
-  // the line, once for each sample: the first tap of it drawn takes the sum of all elements
-  // up to it, a later tap of the same edge adds only the elements between the two.
-  integer walk_depth [4];
-  real    walk_value [4];
+  // the sample time can change a decision, and each such edge draws its jitter once for the
+  // sample, accumulated along the line: taken in time order, the first tap of a propagating
+  // edge draws the sum of all elements up to it, and a later tap of the same edge adds only
+  // the elements between the two. A tap no deeper than the one before starts a new edge.
+  integer walk_depth [2];
+  real    walk_value [2];
 
   function real jitter(input integer walk, input integer depth);
     integer sigma_fs;
+    if (depth <= walk_depth[walk]) begin
+      walk_depth[walk] = 0;
+      walk_value[walk] = 0.0;
+    end
     sigma_fs = $rtoi(1000.0 * jitter_ps * $sqrt(depth - walk_depth[walk]) + 0.5);
     walk_value[walk] = walk_value[walk] + $dist_normal(jitter_seed, 0, sigma_fs) / 1000.0;
     walk_depth[walk] = depth;
@@ -263,7 +268,7 @@ module puftick_model (
   endfunction
 
   function void start_walks();
-    for (int walk = 0; walk < 4; walk++) begin
+    for (int walk = 0; walk < 2; walk++) begin
       walk_depth[walk] = 0;
       walk_value[walk] = 0.0;
     end
@@ -334,10 +339,18 @@ module puftick_model (
     end
   endfunction
 
+  // phase of table entry `position` counted on from entry 0 through later and earlier periods
+  function real unwrapped(input bit stop_row, input integer position);
+    integer n;
+    n = (position + 2 * CHANGES) % CHANGES;
+    return change_phase[stop_row][n] + period_ps * ((position + 2 * CHANGES) / CHANGES - 2);
+  endfunction
+
   function logic [TAPS-1:0] thermometer(input bit stop_row, input real when);
     logic [TAPS-1:0] levels;
     real    phase, reach, distance;
-    integer low, high, middle, index, n, wraps;
+    integer low, high, middle, index, n, position, tap;
+    bit     rising;
     if (latest_rise < 0.0)
       return '0;
     if (latest_scale > 1.0 + 1e-9 || latest_scale < 1.0 - 1e-9)
@@ -360,29 +373,19 @@ module puftick_model (
     if (reach == 0.0)
       return levels;
 
-    // edges within reach: walks 0 and 1 the rises past and coming, 2 and 3 the falls
+    // edges within reach, earliest first: walk 0 for rises, 1 for falls
     start_walks();
-    n = index;
-    wraps = (low == 0) ? 1 : 0;
-    for (int step = 0; step < CHANGES; step++) begin
-      distance = phase - change_phase[stop_row][n] + wraps * period_ps;
+    position = low - 1;
+    while (position > low - 1 - CHANGES && phase - unwrapped(stop_row, position) < reach)
+      position = position - 1;
+    for (position = position + 1; position < low + CHANGES; position++) begin
+      distance = unwrapped(stop_row, position) - phase;
       if (distance >= reach)
         break;
-      if (distance < jitter(change_rising[stop_row][n] ? 0 : 2, change_tap[stop_row][n] + 1))
-        levels[change_tap[stop_row][n]] = !change_rising[stop_row][n];
-      if (n == 0) wraps = wraps + 1;
-      n = (n + CHANGES - 1) % CHANGES;
-    end
-    n = low % CHANGES;
-    wraps = (low == CHANGES) ? 1 : 0;
-    for (int step = 0; step < CHANGES; step++) begin
-      distance = change_phase[stop_row][n] + wraps * period_ps - phase;
-      if (distance >= reach)
-        break;
-      if (-distance >= jitter(change_rising[stop_row][n] ? 1 : 3, change_tap[stop_row][n] + 1))
-        levels[change_tap[stop_row][n]] = change_rising[stop_row][n];
-      if (n == CHANGES - 1) wraps = wraps + 1;
-      n = (n + 1) % CHANGES;
+      n = (position + 2 * CHANGES) % CHANGES;
+      tap = change_tap[stop_row][n];
+      rising = change_rising[stop_row][n];
+      levels[tap] = (distance + jitter(rising ? 0 : 1, tap + 1) <= 0.0) ? rising : !rising;
     end
     return levels;
   endfunction
