@@ -6,7 +6,7 @@ import sys
 import measure
 import model
 from jitter import element_jitter
-from puftick_sim import LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
+from puftick_sim import PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
 
 RELEASE = 2e-9
 MEASURED_CYCLES = 10
@@ -165,13 +165,14 @@ def main():
     row_periods = []
     for entry, _ in measured:
         period_edges = []
+        previous = entry
         for k in range(TAPS):
-            # the edge of this period lies near its nominal place, whatever the phase error
-            expected = entry + (k + 1) * LSB
-            nearest = min(taps[k], key=lambda t: abs(t - expected))
-            if abs(nearest - expected) > PERIOD / 4:
-                raise SimError(f"tap {k} has no edge near {expected}")
-            period_edges.append(nearest)
+            # the edge is followed along the line, so a line far from lock still gives its taps
+            later = [t for t in taps[k] if t > previous]
+            if not later:
+                raise SimError(f"tap {k} has no edge after {previous}")
+            previous = later[0]
+            period_edges.append(previous)
         following = [t for t in taps[0] if abs(t - period_edges[0] - PERIOD) < PERIOD / 4]
         if not following:
             raise SimError("no following period")
