@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test test-python test-rtl tdc sim signoff array layout clean
+.PHONY: all setup test test-python test-rtl tdc sim signoff array layout flow clean
 
 all: test
 
@@ -31,7 +31,7 @@ test-rtl: build/rtl/tb_ctrl_0.vvp build/rtl/tb_ctrl_8.vvp build/rtl/tb_ctrl_20.v
 tdc: layout
 	signoff sim signoff/puftick.toml tdc --corner $(CORNER) --samples 0
 
-sim: layout
+sim: layout flow
 	signoff sim signoff/puftick.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # the drawn array and bias block and their LVS netlists, into build/
@@ -39,8 +39,12 @@ layout:
 	$(PYTHON) layout/array.py
 	$(PYTHON) layout/bias.py
 
-signoff: layout
+signoff: layout flow
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the control logic through the kit's OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
 
 array:
 	$(PYTHON) scripts/gen_array.py cells/puftick_array.spice

@@ -2,6 +2,7 @@
 
 import array
 import os
+import re
 import subprocess
 import sys
 
@@ -9,6 +10,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TAPS = 32
 PERIOD = 2.5e-9
 LSB = PERIOD / TAPS
+
+# counter a's change after the logic clock pin, less the flags' delay to the capture
+# registers, in the routed logic between its slow and fast corners
+COUNTER_LAG = 0.27e-9
+PHASE_A = round(COUNTER_LAG / LSB)
 
 
 # d_cosim's Icarus shim cannot step back when ngspice rejects a time step, and says so
@@ -43,27 +49,33 @@ class Run:
         lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in cells]
         return "\n".join(lines)
 
-    def compile_logic(self, phase_a):
-        """Compiles the control logic for d_cosim into this run's folder."""
-        target = self.path("puftick_ctrl.vvp")
+    def compile_logic(self, phase_a=PHASE_A):
+        """Compiles the control logic for d_cosim into this run's folder, at the design's PHASE_A."""
         sources = [os.path.join(ROOT, "rtl", name) for name in ("puftick_ctrl.sv", "puftick_cosim.sv")]
-        command = ["iverilog", "-g2012", f"-DPUFTICK_PHASE_A={phase_a}", "-o", target] + sources
+        with open(sources[0]) as handle:
+            default = re.search(r"parameter\s+int\s+PHASE_A\s*=\s*(\d+)", handle.read())
+        if not default or int(default.group(1)) != phase_a:
+            raise SimError(f"the logic's PHASE_A is not {phase_a}, the value for a counter lag of "
+                           f"{COUNTER_LAG * 1e12:.0f} ps")
+        target = self.path("puftick_ctrl.vvp")
+        command = ["iverilog", "-g2012", "-o", target] + sources
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise SimError("iverilog failed:\n" + result.stdout + result.stderr)
         return target
 
     def logic_subckt(self, vvp):
-        """The control logic as a d_cosim boundary with explicit bridge edges."""
+        """The control logic as a d_cosim boundary with explicit bridge edges. The clock reaches the
+        logic COUNTER_LAG late, as the routed counters change against the routed flags."""
         start = " ".join(f"therm_start{k}" for k in range(TAPS))
         stop = " ".join(f"therm_stop{k}" for k in range(TAPS))
-        inputs = ["clk", "pd", "flag_start", "flag_stop", "lock_a", "lock_b"]
+        inputs = ["pd", "flag_start", "flag_stop", "lock_a", "lock_b"]
         inputs += [f"therm_start{k}" for k in reversed(range(TAPS))]
         inputs += [f"therm_stop{k}" for k in reversed(range(TAPS))]
         outputs = ["rearm_start", "rearm_stop", "ready", "valid", "over"]
         outputs += [f"code{k}" for k in reversed(range(10))]
         code = " ".join(f"code{k}" for k in range(10))
-        digital_in = " ".join(f"{name}_d" for name in inputs)
+        digital_in = " ".join(f"{name}_d" for name in ["clk"] + inputs)
         digital_out = " ".join(f"{name}_d" for name in outputs)
         # one threshold, because a band between in_low and in_high reads as x, and x makes edges
         threshold = 0.5 * self.vdd
@@ -72,9 +84,12 @@ class Run:
             f"+ {start}",
             f"+ {stop}",
             f"+ rearm_start rearm_stop ready valid over {code} vdd vss",
-            f"abridge_in [{' '.join(inputs)}] [{digital_in}] bridge_in",
+            "abridge_clk [clk] [clk_d] bridge_clk",
+            f"abridge_in [{' '.join(inputs)}] [{' '.join(f'{name}_d' for name in inputs)}] bridge_in",
             f"acosim [{digital_in}] [{digital_out}] ctrl",
             f"abridge_out [{digital_out}] [{' '.join(outputs)}] bridge_out",
+            f".model bridge_clk adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f} "
+            f"rise_delay={COUNTER_LAG * 1e12:.1f}p fall_delay={COUNTER_LAG * 1e12:.1f}p)",
             f".model bridge_in adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f} rise_delay=5p fall_delay=5p)",
             f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5p',
             f".model bridge_out dac_bridge(out_low=0 out_high={self.vdd} t_rise=30p t_fall=30p)",

@@ -7,7 +7,7 @@ import measure
 from puftick_sim import (LSB, PERIOD, Run, SimError, edge_source, figure, macro_deck, main_guard, read_raw,
                          reference_source, run_ngspice)
 
-PHASE_A = int(os.environ.get("PUFTICK_PHASE_A", "0"))
+from puftick_sim import PHASE_A
 
 RELEASE = 2e-9
 EARLY_START = 30.37e-9

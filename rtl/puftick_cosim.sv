@@ -9,7 +9,7 @@ module puftick_cosim (
   output logic [14:0] dout
 );
 
-  puftick_ctrl #(.PHASE_A(`PUFTICK_PHASE_A)) ctrl (
+  puftick_ctrl ctrl (
     .clk         (control[5]),
     .pd          (control[4]),
     .flag_start  (control[3]),

@@ -2,7 +2,7 @@
 
 module puftick_ctrl #(
   // line phase, in LSB after tap 0, at which counter a changes
-  parameter int PHASE_A = 8
+  parameter int PHASE_A = 3
 ) (
   input  logic        clk,
   input  logic        pd,
@@ -23,8 +23,16 @@ module puftick_ctrl #(
   // reset release
   logic [1:0] reset_sync;
   logic       rst_n;
+  logic       clk_acquire;
 
-  always_ff @(posedge clk or posedge pd)
+  // the reset synchroniser and the lock path run only until ready, which falls only through reset
+  puftick_clock_gate acquire_gate (
+    .clk    (clk),
+    .enable (!ready),
+    .gclk   (clk_acquire)
+  );
+
+  always_ff @(posedge clk_acquire or posedge pd)
     if (pd) reset_sync <= 2'b00;
     else    reset_sync <= {reset_sync[0], 1'b1};
 
@@ -53,26 +61,23 @@ module puftick_ctrl #(
     if (!rst_n) {stop_a, stop_b} <= '0;
     else        {stop_a, stop_b} <= {count_a, count_b};
 
-  // flag synchronisers
-  logic [1:0] start_sync, stop_sync;
+  // first synchroniser stages
+  logic start_first, stop_first;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      start_sync <= '0;
-      stop_sync  <= '0;
+      start_first <= 1'b0;
+      stop_first  <= 1'b0;
     end else begin
-      start_sync <= {start_sync[0], flag_start};
-      stop_sync  <= {stop_sync[0], flag_stop};
+      start_first <= flag_start;
+      stop_first  <= flag_stop;
     end
 
   // lock count
   logic [1:0] lock_sync_a, lock_sync_b;
   logic [3:0] lock_count;
-  logic       lock_gate;
 
-  assign lock_gate = !ready;
-
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_acquire or negedge rst_n)
     if (!rst_n) begin
       lock_sync_a <= '0;
       lock_sync_b <= '0;
@@ -81,158 +86,207 @@ module puftick_ctrl #(
       lock_sync_b <= {lock_sync_b[0], lock_b};
     end
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_acquire or negedge rst_n)
     if (!rst_n) begin
       lock_count <= '0;
       ready      <= 1'b0;
-    end else if (lock_gate) begin
+    end else begin
       if (lock_sync_a[1] && lock_sync_b[1]) lock_count <= lock_count + 4'd1;
       else                                  lock_count <= '0;
       if (lock_count == 4'd7 && lock_sync_a[1] && lock_sync_b[1]) ready <= 1'b1;
     end
 
-  // conversion clock gate
-  logic start_seen, stop_seen, start_event, stop_event;
-  logic start_busy, stop_busy, convert_busy;
-  logic [1:0] busy_hold;
-  logic clk_convert;
+  // channel clock gates
+  // Each channel clock runs only while one of its registers would change. The gate opens on
+  // the first synchroniser stage, one cycle ahead of the second stage that it clocks, so a
+  // first stage still settling reaches the gate's latch with the time the second stage had.
+  logic start_second, stop_second, start_seen, stop_seen, start_event, stop_event;
+  logic start_busy, stop_busy, stop_pending;
+  logic clk_start, clk_stop;
 
-  assign start_event = start_sync[1] && !start_seen;
-  assign stop_event  = stop_sync[1] && !stop_seen;
-  assign convert_busy = start_sync[1] || stop_sync[1] || start_busy || stop_busy || (busy_hold != '0);
+  assign start_event = start_second && !start_seen;
+  assign stop_event  = stop_second && !stop_seen;
 
-  puftick_clock_gate conversion_gate (
+  puftick_clock_gate start_gate (
     .clk    (clk),
-    .enable (convert_busy),
-    .gclk   (clk_convert)
+    .enable ((start_first ^ start_second) || (start_second ^ start_seen) || start_busy),
+    .gclk   (clk_start)
   );
 
-  // edge memory of the synchronised flags
-  always_ff @(posedge clk_convert or negedge rst_n)
+  puftick_clock_gate stop_gate (
+    .clk    (clk),
+    .enable ((stop_first ^ stop_second) || (stop_second ^ stop_seen) || stop_busy || stop_pending || valid),
+    .gclk   (clk_stop)
+  );
+
+  // second synchroniser stages and edge memory
+  always_ff @(posedge clk_start or negedge rst_n)
     if (!rst_n) begin
-      start_seen <= 1'b0;
-      stop_seen  <= 1'b0;
+      start_second <= 1'b0;
+      start_seen   <= 1'b0;
+      start_busy   <= 1'b0;
+      rearm_start  <= 1'b0;
     end else begin
-      start_seen <= start_sync[1];
-      stop_seen  <= stop_sync[1];
+      start_second <= start_first;
+      start_seen   <= start_second;
+      start_busy   <= start_event;
+      rearm_start  <= start_event;
     end
 
-  // stage 1: hold the thermometer and counters, re-arm the channel
-  logic [31:0] start_therm_held, stop_therm_held;
-  logic [4:0]  start_a_held, start_b_held, stop_a_held, stop_b_held;
-
-  always_ff @(posedge clk_convert or negedge rst_n)
+  always_ff @(posedge clk_stop or negedge rst_n)
     if (!rst_n) begin
-      start_busy       <= 1'b0;
-      stop_busy        <= 1'b0;
-      rearm_start      <= 1'b0;
-      rearm_stop       <= 1'b0;
-      start_therm_held <= '0;
-      stop_therm_held  <= '0;
-      start_a_held     <= '0;
-      start_b_held     <= '0;
-      stop_a_held      <= '0;
-      stop_b_held      <= '0;
+      stop_second <= 1'b0;
+      stop_seen   <= 1'b0;
+      stop_busy   <= 1'b0;
+      rearm_stop  <= 1'b0;
     end else begin
-      start_busy  <= start_event;
+      stop_second <= stop_first;
+      stop_seen   <= stop_second;
       stop_busy   <= stop_event;
-      rearm_start <= start_event;
       rearm_stop  <= stop_event;
-      if (start_event) begin
-        start_therm_held <= therm_start;
-        start_a_held     <= start_a;
-        start_b_held     <= start_b;
-      end
-      if (stop_event) begin
-        stop_therm_held <= therm_stop;
-        stop_a_held     <= stop_a;
-        stop_b_held     <= stop_b;
-      end
     end
 
-  // stage 2: timestamps
-  logic [9:0] start_stamp, stop_stamp, stop_stamp_held;
-  logic [9:0] start_time, start_for_stop, stop_after_new;
-  logic       start_valid, stop_pending, use_new_start;
-  logic [5:0] periods, periods_for_stop;
+  // stage 1: stamps from the thermometer, which the row latches hold until re-armed
+  logic [9:0] start_stamp_live, stop_stamp_live, start_stamp, stop_stamp;
+  logic       clk_start_hold, clk_stop_hold;
 
   puftick_stamp #(.PHASE_A(PHASE_A)) start_stamper (
-    .therm   (start_therm_held),
-    .count_a (start_a_held),
-    .count_b (start_b_held),
-    .stamp   (start_stamp)
+    .therm   (therm_start),
+    .count_a (start_a),
+    .count_b (start_b),
+    .stamp   (start_stamp_live)
   );
 
   puftick_stamp #(.PHASE_A(PHASE_A)) stop_stamper (
-    .therm   (stop_therm_held),
-    .count_a (stop_a_held),
-    .count_b (stop_b_held),
-    .stamp   (stop_stamp)
+    .therm   (therm_stop),
+    .count_a (stop_a),
+    .count_b (stop_b),
+    .stamp   (stop_stamp_live)
   );
 
-  // periods since the latest valid start, for the over flag
-  always_ff @(posedge clk or negedge rst_n)
+  // the stamp gates hang on clk, so the stamps sit as deep in the clock tree as stop_pending,
+  // which reads them through the ordering of a start and a stop in one cycle
+  puftick_clock_gate start_hold_gate (
+    .clk    (clk),
+    .enable (start_event),
+    .gclk   (clk_start_hold)
+  );
+
+  puftick_clock_gate stop_hold_gate (
+    .clk    (clk),
+    .enable (stop_event),
+    .gclk   (clk_stop_hold)
+  );
+
+  always_ff @(posedge clk_start_hold or negedge rst_n)
+    if (!rst_n) start_stamp <= '0;
+    else        start_stamp <= start_stamp_live;
+
+  always_ff @(posedge clk_stop_hold or negedge rst_n)
+    if (!rst_n) stop_stamp <= '0;
+    else        stop_stamp <= stop_stamp_live;
+
+  // stage 2: the differences from the latest two starts
+  logic [9:0] start_time, stop_after_new, stop_after_old, difference_new, difference_old;
+  logic       start_valid, use_new_start, new_for_stop;
+  logic [2:0] age, age_for_stop;
+  logic       clk_start_time, clk_stop_time, clk_age, age_tick;
+
+  // age of the latest valid start, in steps of 8 periods, for the over flag
+  // Steps of 8 periods keep this counter off the full-rate clock. The age is then within
+  // 10 periods of the interval, and the over test below needs only 16.
+  assign age_tick = count_a[2:0] == 3'd7;
+
+  puftick_clock_gate age_gate (
+    .clk    (clk),
+    .enable ((start_busy && ready) || (age_tick && age != 3'd7)),
+    .gclk   (clk_age)
+  );
+
+  always_ff @(posedge clk_age or negedge rst_n)
     if (!rst_n)
-      periods <= '0;
+      age <= 3'd7;
     else if (start_busy && ready)
-      periods <= 6'd1;
-    else if (periods != '0 && periods != 6'h3f)
-      periods <= periods + 6'd1;
+      age <= 3'd0;
+    else
+      age <= age + 3'd1;
 
   // a start and a stop in the same cycle are ordered by their stamps
   assign stop_after_new = stop_stamp - start_stamp;
+  assign stop_after_old = stop_stamp - start_time;
   assign use_new_start = start_busy && !stop_after_new[9];
 
-  always_ff @(posedge clk_convert or negedge rst_n)
+  puftick_clock_gate start_time_gate (
+    .clk    (clk_start),
+    .enable (start_busy),
+    .gclk   (clk_start_time)
+  );
+
+  puftick_clock_gate stop_time_gate (
+    .clk    (clk_stop),
+    .enable (stop_busy),
+    .gclk   (clk_stop_time)
+  );
+
+  // a start before ready leaves start-valid low
+  always_ff @(posedge clk_start_time or negedge rst_n)
     if (!rst_n) begin
-      start_time       <= '0;
-      start_valid      <= 1'b0;
-      stop_pending     <= 1'b0;
-      stop_stamp_held  <= '0;
-      start_for_stop   <= '0;
-      periods_for_stop <= '0;
-      busy_hold        <= '0;
+      start_time  <= '0;
+      start_valid <= 1'b0;
     end else begin
-      busy_hold    <= {busy_hold[0], start_busy || stop_busy};
+      start_valid <= ready;
+      if (ready) start_time <= start_stamp;
+    end
+
+  always_ff @(posedge clk_stop_time or negedge rst_n)
+    if (!rst_n) begin
+      difference_new <= '0;
+      difference_old <= '0;
+      new_for_stop   <= 1'b0;
+      age_for_stop   <= '0;
+    end else begin
+      difference_new <= stop_after_new;
+      difference_old <= stop_after_old;
+      new_for_stop   <= use_new_start;
+      age_for_stop   <= use_new_start ? 3'd0 : age;
+    end
+
+  always_ff @(posedge clk_stop or negedge rst_n)
+    if (!rst_n) begin
+      stop_pending <= 1'b0;
+      valid        <= 1'b0;
+    end else begin
       stop_pending <= stop_busy && ready && (start_valid || use_new_start);
-      if (!ready)
-        start_valid <= 1'b0;
-      else if (start_busy) begin
-        start_time  <= start_stamp;
-        start_valid <= 1'b1;
-      end
-      if (stop_busy) begin
-        stop_stamp_held  <= stop_stamp;
-        start_for_stop   <= use_new_start ? start_stamp : start_time;
-        periods_for_stop <= use_new_start ? 6'd1 : periods;
-      end
+      valid        <= stop_pending;
     end
 
   // stage 3: code
-  logic [9:0]  difference;
-  logic [10:0] elapsed;
+  logic [9:0] difference;
+  logic       clk_code;
 
-  assign difference = stop_stamp_held - start_for_stop;
-  assign elapsed = {periods_for_stop - 6'd1, 5'd0};
+  assign difference = new_for_stop ? difference_new : difference_old;
 
-  always_ff @(posedge clk_convert or negedge rst_n)
+  puftick_clock_gate code_gate (
+    .clk    (clk_stop),
+    .enable (stop_pending),
+    .gclk   (clk_code)
+  );
+
+  always_ff @(posedge clk_code or negedge rst_n)
     if (!rst_n) begin
-      code  <= '0;
-      over  <= 1'b0;
-      valid <= 1'b0;
+      code <= '0;
+      over <= 1'b0;
     end else begin
-      valid <= stop_pending;
-      if (stop_pending) begin
-        code <= difference;
-        over <= (periods_for_stop == 6'h3f) || (elapsed > {1'b0, difference} + 11'd512);
-      end
+      code <= difference;
+      // 256 age > difference + 512, on the difference's top two bits
+      over <= (age_for_stop == 3'd7) || (age_for_stop > {1'b0, difference[9:8]} + 3'd2);
     end
 
 endmodule
 
 
 module puftick_stamp #(
-  parameter int PHASE_A = 8
+  parameter int PHASE_A = 3
 ) (
   input  logic [31:0] therm,
   input  logic [4:0]  count_a,

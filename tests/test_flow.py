@@ -1,0 +1,186 @@
+import os
+import re
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import flow  # noqa: E402
+import logic_netlist  # noqa: E402
+import puftick_sim  # noqa: E402
+from puftick_sim import SimError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# corner reports
+
+def test_corner_report_known_answer():
+    values = flow.read_corner(case("flow_corner_slow.rpt"))
+    assert values["setup_slack_ns"] == pytest.approx(0.412)
+    assert values["hold_slack_ns"] == pytest.approx(0.083)
+    assert values["clock_to_counter_ns"] == pytest.approx((0.61, 0.73))
+    assert values["event_to_capture_ns"] == pytest.approx((0.21, 0.25))
+
+
+@pytest.mark.parametrize("order", [("flow_corner_slow.rpt", "flow_corner_fast.rpt"),
+                                   ("flow_corner_fast.rpt", "flow_corner_slow.rpt")])
+def test_worst_slack_of_two_corners_in_both_orders(order):
+    corners = {name: flow.read_corner(case(name)) for name in order}
+    assert flow.worst_slack(corners, "setup_slack_ns") == pytest.approx(0.412)
+    assert flow.worst_slack(corners, "hold_slack_ns") == pytest.approx(0.041)
+
+
+def test_negative_slack_is_kept():
+    corners = {name: flow.read_corner(case(name)) for name in ("flow_corner_negative.rpt", "flow_corner_fast.rpt")}
+    assert flow.worst_slack(corners, "setup_slack_ns") == pytest.approx(-0.1375)
+    assert flow.worst_slack(corners, "hold_slack_ns") == pytest.approx(-0.002)
+
+
+def test_missing_hold_section_fails():
+    with pytest.raises(SimError):
+        flow.read_corner(case("flow_corner_no_hold.rpt"))
+
+
+def test_unconstrained_slack_fails():
+    with pytest.raises(SimError):
+        flow.read_corner(case("flow_corner_unconstrained.rpt"))
+
+
+def test_garbled_delay_line_fails():
+    with pytest.raises(SimError):
+        flow.read_corner(case("flow_corner_slow.rpt").replace("0.61 0.73", "0.73 0.61"))
+
+
+# alignment
+
+@pytest.mark.parametrize("order", [("flow_corner_slow.rpt", "flow_corner_fast.rpt"),
+                                   ("flow_corner_fast.rpt", "flow_corner_slow.rpt")])
+def test_alignment_known_answer_in_both_orders(order):
+    # slow spans 0.36 to 0.52 ns, fast 0.17 to 0.23 ns; the farthest is fast's 0.17 ns, 0.18 ns from 0.35 ns
+    corners = {name: flow.read_corner(case(name)) for name in order}
+    assert flow.alignment(corners, 0.35e-9) == pytest.approx(0.18 / 0.078125)
+
+
+def test_alignment_late_side():
+    corners = {"slow": flow.read_corner(case("flow_corner_slow.rpt"))}
+    assert flow.alignment(corners, 0.40e-9) == pytest.approx(0.12 / 0.078125)
+
+
+# route metrics
+
+def test_route_violations_known_answer():
+    assert flow.read_route(case("flow_route.json")) == 3
+
+
+def test_route_metrics_without_count_fail():
+    with pytest.raises(SimError):
+        flow.read_route(case("flow_route_no_count.json"))
+
+
+def test_garbled_route_metrics_fail():
+    with pytest.raises(SimError):
+        flow.read_route(case("flow_route.json")[:40])
+
+
+# one PHASE_A for the logic, the cosim boundary and the routed counters
+
+def test_phase_a_follows_the_counter_lag():
+    with open(os.path.join(ROOT, "rtl", "puftick_ctrl.sv")) as handle:
+        default = re.search(r"parameter\s+int\s+PHASE_A\s*=\s*(\d+)", handle.read())
+    assert int(default.group(1)) == round(puftick_sim.COUNTER_LAG / puftick_sim.LSB) == puftick_sim.PHASE_A
+
+
+# transistor netlist of the routed logic
+
+def converted():
+    return logic_netlist.convert(case("flow_logic.v"), case("flow_logic.spef"), case("flow_cells.spice"))
+
+
+def test_netlist_port_order_and_supplies():
+    text, counts = converted()
+    lines = text.splitlines()
+    assert lines[0].split()[:3] == [".subckt", "puftick_logic_cells", "clk"]
+    assert lines[0].split()[-2:] == ["vdd", "vss"]
+    assert "xcount_a_0___DFF_PN0_ n_count_a_0_ clk code4 pd vdd vss sg13g2_dfrbpq_1" in lines
+    assert "x_02_ code4 n_count_a_0_ vdd vss sg13g2_inv_1" in lines
+    assert "x_03_ code3 code4 vdd vss sg13g2_inv_1" in lines
+    assert counts == {"cells": 3, "transistors": 7, "loaded_nets": 4,
+                      "cell_types": ["sg13g2_dfrbpq_1", "sg13g2_inv_1"]}
+
+
+def test_netlist_wire_loads_in_farads():
+    text, _ = converted()
+    loads = {fields[1]: float(fields[3]) for fields in (line.split() for line in text.splitlines())
+             if fields and fields[0].startswith("cwire")}
+    assert loads == pytest.approx({"clk": 2.1e-15, "code4": 1.25e-15, "n_count_a_0_": 0.8e-15, "code3": 0.4e-15})
+
+
+def test_netlist_leaves_fill_out():
+    text, _ = converted()
+    assert "fill" not in text
+
+
+def test_netlist_unknown_cell_fails():
+    with pytest.raises(logic_netlist.NetlistError):
+        logic_netlist.convert(case("flow_logic.v").replace("sg13g2_inv_1 _03_", "sg13g2_nand9_1 _03_"),
+                              case("flow_logic.spef"), case("flow_cells.spice"))
+
+
+def test_netlist_spef_without_unit_fails():
+    with pytest.raises(logic_netlist.NetlistError):
+        logic_netlist.convert(case("flow_logic.v"), case("flow_logic.spef").replace("*C_UNIT 1 PF\n", ""),
+                              case("flow_cells.spice"))
+
+
+# logic inputs replayed from the analog record
+
+def trapezoid(edges, stop, step=1e-12, vdd=1.2):
+    """A waveform from (start, end, rising) ramps, sampled every step."""
+    time = [n * step for n in range(int(round(stop / step)) + 1)]
+    values = []
+    for t in time:
+        level = 0.0
+        for start, end, rising in edges:
+            share = min(max((t - start) / (end - start), 0.0), 1.0)
+            if t >= start:
+                level = vdd * share if rising else vdd * (1 - share)
+        values.append(level)
+    return time, values
+
+
+def test_replayed_edges_keep_place_and_slope():
+    import power
+    time, values = trapezoid([(1.0e-9, 1.1e-9, True), (2.0e-9, 2.2e-9, False)], 3e-9)
+    points = power.recorded_edges(time, values, 1.2, 0.5e-9)
+    expected = [(0.0, 0.0), (0.5e-9, 0.0), (0.6e-9, 1.2), (1.5e-9, 1.2), (1.7e-9, 0.0)]
+    assert len(points) == len(expected)
+    for (t, v), (t_expected, v_expected) in zip(points, expected):
+        assert t == pytest.approx(t_expected, abs=2e-12)
+        assert v == v_expected
+
+
+def test_replayed_edges_start_high_after_begin():
+    import power
+    time, values = trapezoid([(1.0e-9, 1.1e-9, True), (2.0e-9, 2.2e-9, False)], 3e-9)
+    points = power.recorded_edges(time, values, 1.2, 1.5e-9)
+    assert points[0] == (0.0, 1.2)
+    assert points[-1][1] == 0.0
+    assert points[1][0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_input_charge_counts_the_charging_side_only():
+    import power
+    time = [n * 1e-9 for n in range(11)]
+    charging = [-1e-3] * 11
+    discharging = [1e-3] * 11
+    assert power.input_power(time, [charging, discharging], 1.2, (0.0, 10e-9)) == pytest.approx(1.2e-3)
