@@ -6,7 +6,7 @@ import sys
 import measure
 import model
 from jitter import element_jitter
-from puftick_sim import PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
+from puftick_sim import COUNTER_LAG, PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
 
 RELEASE = 2e-9
 MEASURED_CYCLES = 10
@@ -215,8 +215,9 @@ def main():
             parameters[f"tap_{row}_ps"], parameters[f"arrival_{row}_ps"] = model.tap_delays(row_periods, arrivals[row],
                                                                                    offsets[row])
         clock = measure.crossings(time, wave["v(clk_logic)"], level=vdd / 2, band=0.1 * vdd, after=first)
-        parameters["clock_offset_ps"] = model.clock_offset([t for t in clock if t <= MEASURE_END],
-                                                       parameters["tap_start_ps"][0])
+        # counter a changes a counter lag after the logic clock, in the routed logic
+        parameters["clock_offset_ps"] = (model.clock_offset([t for t in clock if t <= MEASURE_END],
+                                                            parameters["tap_start_ps"][0]) + COUNTER_LAG * 1e12)
         parameters["window_early_ps"], parameters["window_late_ps"] = model.lock_windows(margins)
         inl, dnl, precision, record = model.linearity_and_precision(run.directory, parameters)
         figure("model_inl_lsb", abs(inl))

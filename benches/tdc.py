@@ -1,15 +1,12 @@
 """tdc bench: the whole macro with its control logic, from power-down release to codes."""
 
-import os
 import sys
 
 import measure
 import model
 from jitter import element_jitter
-from puftick_sim import (LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, macro_deck, main_guard, read_raw,
-                         reference_source, run_ngspice)
-
-from puftick_sim import PHASE_A
+from puftick_sim import (COUNTER_LAG, LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, macro_deck, main_guard,
+                         read_raw, reference_source, run_ngspice)
 
 RELEASE = 2e-9
 EARLY_START = 30.37e-9
@@ -161,7 +158,7 @@ def latch_aperture(run, vctrl):
 
 def main():
     run = Run()
-    vvp = run.compile_logic(PHASE_A)
+    vvp = run.compile_logic()
     run_ngspice(run, "tdc", deck(run, vvp))
     wave = read_raw(run.path("tdc.raw"))
     time = wave["time"]
@@ -312,8 +309,9 @@ def model_parameters(run, wave, insertion, aperture, vctrl):
         parameters[f"tap_{row}_ps"], parameters[f"arrival_{row}_ps"] = model.tap_delays(periods, [delay] * TAPS,
                                                                                        [aperture] * TAPS)
     clock = measure.crossings(time, wave[CLOCK], level=vdd / 2, band=0.1 * vdd, after=locked[0][0])
-    parameters["clock_offset_ps"] = model.clock_offset([t for t in clock if t < MAIN_START],
-                                                       parameters["tap_start_ps"][0])
+    # the logic boundary hands the clock to the logic a counter lag late, as the routed logic does
+    parameters["clock_offset_ps"] = (model.clock_offset([t for t in clock if t < MAIN_START], parameters["tap_start_ps"][0])
+                                     + COUNTER_LAG * 1e12)
     return parameters
 
 
