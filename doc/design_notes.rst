@@ -351,7 +351,12 @@ Measurements
 
 The dll bench first took each tap's edge as the first one after the line-input edge. With the line a few
 ps slower than one period, tap 31's edge of the previous period came just after the input edge, and the
-wrap bin read 32 LSB. Each tap's edge is now the one nearest its nominal place.
+wrap bin read 32 LSB. Each tap's edge was then the one nearest its nominal place. That failed on the
+planted charge pump fault, where the line ran 1.6 ns longer than one period at the end of the record
+(dll at tt on the patched copy): no tap 12 edge lay within a quarter period of its nominal place, the
+bench stopped, and no model figure was printed. Each tap's edge is now the first one after the previous
+tap's edge, starting from the line-input edge, which follows the edge along the line at any delay. On the
+unpatched tt record it reads the same edges, and every figure of the bench is unchanged.
 
 The loop gain was first the median ratio of successive errors between 30 and 600 ps. At ss_hot that range
 lies on the slow start of the lock, where the line's gain per volt is low, and it read 0.03. It is now
@@ -360,3 +365,16 @@ lock that the row means.
 
 The raw-file test cases were first named .raw, which .gitignore drops, so the tests passed here and failed
 in a clean clone. They are now text files.
+
+Counter select offset
+---------------------
+
+The first model run from the dll bench at tt read an INL of 3.01 LSB and a precision of 647 ps. The
+logic was built with PHASE_A = 8 (its default), but the logic clock measured in the same record rose
+200 ps before tap 0's code edge, 2.6 LSB before it, so the select was 10.6 LSB from the counter's change
+against the 8 LSB that it allows. The tdc bench had compiled the logic with PHASE_A = 0, so the transistor
+codes and the model's codes had used different select settings. There is now one value. The routed
+logic's counter lag (counter a's change after the clock pin less the flags' delay to the capture
+registers, 0.27 ns between the slow and fast corners) is applied to the clock at the logic boundary of the
+tdc, power and pd benches and to the model's clock offset, and PHASE_A is that lag in whole LSB (3). The
+flow bench holds the routed lag within 4 LSB of it at both corners (row alignment).

@@ -327,30 +327,30 @@ module puftick_encoder (
   output logic [4:0]  fine
 );
 
-  logic [31:0] smooth, step_wide, step_narrow, front;
+  // whole-word rotations, because the model runs this once for every latch word in Icarus
+  logic [31:0] below, above, smooth, smooth_below, smooth_below2, smooth_above;
+  logic [31:0] step_wide, step_narrow, front, lowest;
 
   // majority of three removes single bubbles
-  always_comb
-    for (int i = 0; i < 32; i++)
-      smooth[i] = (therm[(i + 31) % 32] & therm[i]) |
-                  (therm[i] & therm[(i + 1) % 32]) |
-                  (therm[(i + 31) % 32] & therm[(i + 1) % 32]);
+  assign below = {therm[30:0], therm[31]};
+  assign above = {therm[0], therm[31:1]};
+  assign smooth = (below & therm) | (therm & above) | (below & above);
 
   // the rising front is the step from ones to zeros
-  always_comb
-    for (int i = 0; i < 32; i++) begin
-      step_wide[i] = smooth[(i + 30) % 32] & smooth[(i + 31) % 32] &
-                  !smooth[i] & !smooth[(i + 1) % 32];
-      step_narrow[i]   = smooth[(i + 31) % 32] & !smooth[i];
-    end
+  assign smooth_below  = {smooth[30:0], smooth[31]};
+  assign smooth_below2 = {smooth[29:0], smooth[31:30]};
+  assign smooth_above  = {smooth[0], smooth[31:1]};
+  assign step_wide   = smooth_below2 & smooth_below & ~smooth & ~smooth_above;
+  assign step_narrow = smooth_below & ~smooth;
 
-  assign front = (step_wide != '0) ? step_wide : step_narrow;
+  assign front  = (step_wide != '0) ? step_wide : step_narrow;
+  assign lowest = front & (~front + 32'd1);
 
-  always_comb begin
-    fine = '0;
-    for (int i = 31; i >= 0; i--)
-      if (front[i]) fine = 5'(i);
-  end
+  assign fine[0] = |(lowest & 32'haaaaaaaa);
+  assign fine[1] = |(lowest & 32'hcccccccc);
+  assign fine[2] = |(lowest & 32'hf0f0f0f0);
+  assign fine[3] = |(lowest & 32'hff00ff00);
+  assign fine[4] = |(lowest & 32'hffff0000);
 
 endmodule
 
