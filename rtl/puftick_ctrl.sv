@@ -148,7 +148,6 @@ module puftick_ctrl #(
 
   // stage 1: stamps from the thermometer, which the row latches hold until re-armed
   logic [9:0] start_stamp_live, stop_stamp_live, start_stamp, stop_stamp;
-  logic       clk_start_hold, clk_stop_hold;
 
   puftick_stamp #(.PHASE_A(PHASE_A)) start_stamper (
     .therm   (therm_start),
@@ -164,33 +163,36 @@ module puftick_ctrl #(
     .stamp   (stop_stamp_live)
   );
 
-  // the stamp gates hang on clk, so the stamps sit as deep in the clock tree as stop_pending,
-  // which reads them through the ordering of a start and a stop in one cycle
-  puftick_clock_gate start_hold_gate (
+  // data clock gates
+  // Every gate hangs on clk, so each gated register sits one gate deep in the clock tree and
+  // no path between them needs hold buffers or loses setup time to a deeper branch.
+  logic clk_start_data, clk_stop_data;
+
+  puftick_clock_gate start_data_gate (
     .clk    (clk),
-    .enable (start_event),
-    .gclk   (clk_start_hold)
+    .enable (start_event || start_busy),
+    .gclk   (clk_start_data)
   );
 
-  puftick_clock_gate stop_hold_gate (
+  puftick_clock_gate stop_data_gate (
     .clk    (clk),
-    .enable (stop_event),
-    .gclk   (clk_stop_hold)
+    .enable (stop_event || stop_busy || stop_pending),
+    .gclk   (clk_stop_data)
   );
 
-  always_ff @(posedge clk_start_hold or negedge rst_n)
-    if (!rst_n) start_stamp <= '0;
-    else        start_stamp <= start_stamp_live;
+  always_ff @(posedge clk_start_data or negedge rst_n)
+    if (!rst_n)           start_stamp <= '0;
+    else if (start_event) start_stamp <= start_stamp_live;
 
-  always_ff @(posedge clk_stop_hold or negedge rst_n)
-    if (!rst_n) stop_stamp <= '0;
-    else        stop_stamp <= stop_stamp_live;
+  always_ff @(posedge clk_stop_data or negedge rst_n)
+    if (!rst_n)          stop_stamp <= '0;
+    else if (stop_event) stop_stamp <= stop_stamp_live;
 
   // stage 2: the differences from the latest two starts
   logic [9:0] start_time, stop_after_new, stop_after_old, difference_new, difference_old;
   logic       start_valid, use_new_start, new_for_stop;
   logic [2:0] age, age_for_stop;
-  logic       clk_start_time, clk_stop_time, clk_age, age_tick;
+  logic       clk_age, age_tick;
 
   // age of the latest valid start, in steps of 8 periods, for the over flag
   // Steps of 8 periods keep this counter off the full-rate clock. The age is then within
@@ -216,35 +218,23 @@ module puftick_ctrl #(
   assign stop_after_old = stop_stamp - start_time;
   assign use_new_start = start_busy && !stop_after_new[9];
 
-  puftick_clock_gate start_time_gate (
-    .clk    (clk_start),
-    .enable (start_busy),
-    .gclk   (clk_start_time)
-  );
-
-  puftick_clock_gate stop_time_gate (
-    .clk    (clk_stop),
-    .enable (stop_busy),
-    .gclk   (clk_stop_time)
-  );
-
   // a start before ready leaves start-valid low
-  always_ff @(posedge clk_start_time or negedge rst_n)
+  always_ff @(posedge clk_start_data or negedge rst_n)
     if (!rst_n) begin
       start_time  <= '0;
       start_valid <= 1'b0;
-    end else begin
+    end else if (start_busy) begin
       start_valid <= ready;
       if (ready) start_time <= start_stamp;
     end
 
-  always_ff @(posedge clk_stop_time or negedge rst_n)
+  always_ff @(posedge clk_stop_data or negedge rst_n)
     if (!rst_n) begin
       difference_new <= '0;
       difference_old <= '0;
       new_for_stop   <= 1'b0;
       age_for_stop   <= '0;
-    end else begin
+    end else if (stop_busy) begin
       difference_new <= stop_after_new;
       difference_old <= stop_after_old;
       new_for_stop   <= use_new_start;
@@ -262,21 +252,14 @@ module puftick_ctrl #(
 
   // stage 3: code
   logic [9:0] difference;
-  logic       clk_code;
 
   assign difference = new_for_stop ? difference_new : difference_old;
 
-  puftick_clock_gate code_gate (
-    .clk    (clk_stop),
-    .enable (stop_pending),
-    .gclk   (clk_code)
-  );
-
-  always_ff @(posedge clk_code or negedge rst_n)
+  always_ff @(posedge clk_stop_data or negedge rst_n)
     if (!rst_n) begin
       code <= '0;
       over <= 1'b0;
-    end else begin
+    end else if (stop_pending) begin
       code <= difference;
       // 256 age > difference + 512, on the difference's top two bits
       over <= (age_for_stop == 3'd7) || (age_for_stop > {1'b0, difference[9:8]} + 3'd2);
