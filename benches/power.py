@@ -220,6 +220,12 @@ def main():
     analog = mean_power(time, wave["v(vdd)"], current, WINDOW)
     figure("analog_power_mw", analog * 1e3)
 
+    # The routed logic as transistors costs about 65 CPU minutes over this record, so it runs
+    # only where asked (make logic-power) and the active power row is judged from that run.
+    if os.environ.get("PUFTICK_LOGIC_POWER") != "1":
+        print("not measured: logic_power_mw and active_power_mw, the logic deck runs under make logic-power",
+              file=sys.stderr)
+        return
     logic = logic_power(run, wave, logic_netlist_file(run))
     figure("logic_power_mw", logic * 1e3)
     figure("active_power_mw", (analog + logic) * 1e3)
