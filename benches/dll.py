@@ -158,6 +158,7 @@ def main():
 
     # bins of the measured periods
     bins = []
+    row_bins = {}
     inner = []
     wrap = []
     latch_terms = []
@@ -182,10 +183,16 @@ def main():
             plain = measure.dnl(period_edges, following[0], arrivals[row])
             values = measure.dnl(period_edges, following[0], arrivals[row], offsets[row])
             bins.extend(values)
+            for k, value in enumerate(values):
+                row_bins.setdefault((row, k), []).append(value)
             inner.extend(values[:-1])
             wrap.append(values[-1])
             latch_terms.extend(v - p for v, p in zip(values, plain))
     figure("dnl_lsb", abs(measure.worst(bins)))
+    with open(run.path("dnl_bins.csv"), "w") as handle:
+        handle.write("row,bin,dnl_lsb\n")
+        for (row, k), values in sorted(row_bins.items()):
+            handle.write(f"{row},{k},{measure.mean(values):.5f}\n")
     figure("dnl_inner_lsb", abs(measure.worst(inner)))
     figure("wrap_bin_lsb", measure.worst(wrap))
     figure("latch_dnl_lsb", abs(measure.worst(latch_terms)))

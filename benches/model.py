@@ -408,6 +408,15 @@ def pair_in_order(record, count):
     return [(code, over) for _, code, over in record.codes]
 
 
+def write_linearity(path, codes, dnl, inl):
+    """DNL and INL of each code of one density record, for the datasheet's plot."""
+    low = min(code for code, over in codes if not over)
+    with open(path, "w") as handle:
+        handle.write("code,dnl_lsb,inl_lsb\n")
+        for index, (step, total) in enumerate(zip(dnl, inl)):
+            handle.write(f"{low + 1 + index},{step:.5f},{total:.5f}\n")
+
+
 # the two figures of the dll bench
 
 def linearity_and_precision(directory, values, hits=DENSITY_HITS, trials=PRECISION_TRIALS,
@@ -443,7 +452,10 @@ def linearity_and_precision(directory, values, hits=DENSITY_HITS, trials=PRECISI
     dnl_worst = []
     first = 0
     for count in sections:
-        dnl, inl = density_linearity(codes[first:first + count], count)
+        section = codes[first:first + count]
+        dnl, inl = density_linearity(section, count)
+        if not inl_worst or abs(measure.worst(inl)) > max(abs(v) for v in inl_worst):
+            write_linearity(os.path.join(directory, "model_linearity.csv"), section, dnl, inl)
         inl_worst.append(measure.worst(inl))
         dnl_worst.append(measure.worst(dnl))
         first += count

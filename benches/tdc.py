@@ -245,6 +245,15 @@ def main():
         figure("code_shift_lsb", max(abs(e) for e in step_errors))
 
     # the model on the same pin edges, with this record's figures
+    # A failure here leaves the agreement row unmeasured, and so failed, but keeps the
+    # transistor figures above, which do not depend on it.
+    try:
+        model_agreement(run, wave, insertion, aperture, vctrl, starts, stops, conversions, transistor_codes)
+    except (SimError, measure.MeasureError) as error:
+        print(f"not measured: model_agreement_lsb: {error}", file=sys.stderr)
+
+
+def model_agreement(run, wave, insertion, aperture, vctrl, starts, stops, conversions, transistor_codes):
     parameters = model_parameters(run, wave, insertion, aperture, vctrl)
     if parameters is None:
         return

@@ -337,14 +337,72 @@ phase error target of 12 ps take the wrap bin, and this INL with it, below 0.2 L
 Control logic
 -------------
 
-The conversion registers sit behind a latch-based clock gate that opens while a channel is busy. In the
-first cut the gate closed one cycle after the code was registered, so valid was never cleared and stayed
-high. A two-stage busy hold now keeps the gate open for the cycle that ends the valid pulse. This was
-found by reading the sequence, before the RTL test ran.
+The conversion registers first sat behind one latch-based clock gate that opened while a channel was
+busy. In that cut the gate closed one cycle after the code was registered, so valid was never cleared
+and stayed high. A two-stage busy hold kept the gate open for the cycle that ends the valid pulse. This
+was found by reading the sequence, before the RTL test ran.
 
 A start and a stop whose synchronisers fire in the same clock cycle could not be ordered by cycle, so a
 stop 1.5 ns ahead of a new start was coded against the new start. The two stamps are now compared in that
 cycle, and the stop uses the new start only if it comes after it. The RTL test has this case.
+
+That logic clocked 31 flip-flops on the free-running 400 MHz clock (reset synchroniser, both counters,
+the flag and lock synchronisers, the lock count, ready and a 6-bit period counter) and held 64
+thermometer bits and four counter copies in registers. At the 12 uW a flip-flop that the plan budgets, the
+free-running part alone was about 0.37 mW. Each channel now has its own gates, and every
+gate hangs on the reference clock: one for the reset synchroniser and lock path (open until ready),
+one for each channel's second synchroniser stage and edge memory, one data gate for each channel's
+stamps and differences, and one for an age counter that counts in steps of 8 periods in place of the
+period counter. The stamps are encoded from the row latches' outputs, which hold until the channel is
+re-armed, so the held thermometer words are gone. The free-running clock now reaches 12 flip-flops
+(both counters and the two first synchroniser stages), and the logic holds 120 flip-flops in all.
+
+Encoding the latch outputs directly made the model's code-density run take 787 CPU seconds at tt in
+place of 118, because Icarus ran the loop-form encoder on every latch word and on every re-arm. The
+encoder is now written with whole-word rotations and a lowest-set-bit select. It gave the same fine code
+as the loop form on every circular run of ones with up to two bits flipped and on 200,000 random words
+(an Icarus comparison of the two), and the same 425,392 model codes, in 185 CPU seconds.
+
+Size and power of the routed logic
+----------------------------------
+
+The plan counted about 300 cells for the control logic. Through the kit's flow the clock-gated RTL
+gave 1,545 cells after synthesis and 2,059 after routing, of which about 500 are buffers that the
+repair steps added, and 14,630 transistors. On a short record made up for the purpose (reset, lock,
+one start and one stop), that netlist as transistors drew 0.35 mW while acquiring and 1.07 to 1.14 mW
+over a 15 to 20 ns window holding a start and a stop. With the analog part at 1.43 mW (power bench, tt,
+extracted array), the active power row of 1.5 mW cannot hold, and the logic deck itself costs about
+65 CPU minutes over the power bench's record, more than CI can spend. The power bench therefore runs
+it only under make logic-power, and the row is listed as not met.
+
+Setup slack at the slow corner
+------------------------------
+
+The routed logic misses setup by 0.875 ns at the slow corner (1.08 V, 125 C, 5% derate). The path runs
+from the start stamp register through the 10-bit subtraction that orders a start and a stop of the same
+cycle, into the select of the stop's age register, 3.2 ns of data in a 2.5 ns period. Synthesis against
+a shorter clock period did not shorten it. Splitting the subtraction into its fine and coarse parts with
+a borrow select, or giving the ordering its own pipeline stage, are the candidates and have not been
+built.
+
+Analog power
+------------
+
+A locked, event-free record at tt (a copy of the dll deck with each block's supply through its own 0 V
+source, 80 to 100 ns, extracted array) put 846 uA in the array, 106 uA in the charge pump, 100 uA in
+the bias block, 81 uA in the pfd and 50 uA in the clock input. Three cuts were tried, none adopted.
+
+* The bias replica at a quarter of the element saved about 56 uW (cp bench, tt) but the loop gain at
+  ss_hot fell from 0.30 to 0.187 (dll bench), too close to the 0.15 floor.
+* The pump's dump holder at half its current, with its diode re-centred at 1.1 um, saved 14 to 17 uA
+  with the pump current, loop gain and UP against DN at lock unchanged at every corner (cp bench).
+  It was not run in the dll bench.
+* The element's main pair trimmed to 3 um and 1.8 um, judged on a copy of the extracted array with the
+  drawn wiring kept, saved 87 uW at tt (dll bench) with phase error 15.9 ps at tt and 20.6 ps at
+  ff_cold, loop gain 0.194 at tt and 0.455 at ff_cold, but the element delay at the fastest control at
+  ss_cold rose from 67.3 to 71.1 ps, past the plan's 70 ps target.
+
+Together the last two save about 0.1 mW, short of the logic's 0.35 mW or more.
 
 Measurements
 ------------

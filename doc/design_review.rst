@@ -26,8 +26,9 @@ Findings on the plan
      - Every register but the counters and the first synchroniser stages sits behind a latch-based
        clock gate. The power bench adds the synthesised logic as transistors and prints both parts.
      - power, tt
-     - clock gate in the RTL. The transistor logic part is not built, so logic_power_mw and
-       active_power_mw are pending.
+     - built. Only the counters and the two first synchroniser stages run on the free clock. The
+       routed logic as transistors runs under make logic-power, because it costs about 65 CPU
+       minutes. The row is not met (design notes, size and power of the routed logic).
    * - R2
      - With a fixed interval the quantisation error is sqrt(f(1 - f)) LSB rms, 39.1 ps at f = 0.5,
        so the worst of 16 intervals depended on the intervals chosen.
@@ -126,7 +127,9 @@ Cases from the second reading of the plan
      - The routed logic's clock-to-counter and event-to-capture delays must be reported against tap 0
        at each corner, held within 4 LSB of the select offset, and used in the tdc bench.
      - flow and tdc with routed delays
-     - not built (flow pending)
+     - run. The flow bench prints both delays at the slow and fast corners and holds their
+       difference within 4 LSB of the design's counter lag (row alignment). The tdc, power and pd
+       benches hand the clock to the logic one counter lag late, and PHASE_A is that lag in LSB.
    * - S2
      - The DNL figure leaves out the latches' input offset, which moves each code edge. The latch
        bench measured a decision offset of 2.8 ps rms on a rising tap at tt (eight seeds), more than
@@ -144,7 +147,7 @@ Cases from the second reading of the plan
      - The pd bench adds the supply current of the logic's transistor netlist, held in reset with its
        clock stopped, at the same corner.
      - pd
-     - not built (transistor logic pending)
+     - run. The pd bench adds the routed logic's leakage at its own corner and temperature.
 
 Findings on the first cut
 -------------------------

@@ -1,0 +1,235 @@
+puftick time-to-digital converter
+=================================
+
+puftick is a 10-bit time-to-digital converter hard macro on IHP SG13G2 sg13_lv devices. It measures
+the interval from a rising edge on start to a rising edge on stop with a 78.125 ps LSB over 80 ns, and
+is built for the single-photon timing channel of a wearable time-domain near-infrared oximeter. It runs
+from 1.08 to 1.32 V over -40 to 105 C and is not trimmed.
+
+A 400 MHz reference runs through a differential line of 32 identical elements. A delay-locked loop
+holds the line delay at one reference period, so each element adds 78.125 ps. Each element is two
+current-starved inverters driven in opposite phase with two small cross-coupled inverters that hold
+the phases apart, after the interpolator of "A 32 x 128 SPAD-257 TDC Receiver IC for Pulsed TOF
+Solid-State 3-D Imaging" (IEEE JSSC, 2020, section II.B). An event fires one sense-amplifier latch on
+every tap, and the 32 decisions form a circular thermometer code whose rising front is the fine code.
+Two 5-bit counters on opposite reference edges give the coarse code. The code is stop minus start
+modulo 1024.
+
+Block diagram
+-------------
+
+::
+
+   clk_ref ─► clkin ──ref_p/ref_n──► array: 32 elements ──fb──► pfd ─up/dn─► cp ──vctrl──► bias
+    (50 Ω)     │                      │ dummy ─refd──────────────►│            │ cap_cmim   │ vbn vbp
+               └─clk_logic──► ctrl (SystemVerilog) ◄──lock_a/b────┘            └──────────► array
+   start ─► evin ─row_start─► array start row (32 latches) ─therm_start[31:0]─► ctrl ──► code[9:0] valid over
+   stop  ─► evin ─row_stop──► array stop row  (32 latches) ─therm_stop[31:0]──► ctrl ──► ready
+   pd ──► clkin, bias, cp, pfd, evin, ctrl
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - function
+   * - clkin
+     - reference receiver with a glitch-free power-down gate at its first stage, line driver, reference
+       path to the phase detector and logic clock
+   * - array
+     - 32 elements, each with a start latch and a stop latch, and one dummy element at each end
+   * - pfd
+     - tristate phase-frequency detector with a start-up hold and two lock samplers
+   * - cp
+     - current-steering charge pump into a cap_cmim loop filter, with its off currents sent to a held
+       dump node
+   * - bias
+     - replica bias that turns vctrl into the starving currents, with power-down gating and the vctrl
+       preset
+   * - evin
+     - event receiver, event latch and row clock driver, one for each channel
+   * - ctrl
+     - counters, capture, coarse select, bubble-correcting encoder, subtraction, start-valid, lock
+       count, ready, re-arm and clock gating, in sg13g2_stdcell
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - clk_ref
+     - input
+     - 400 MHz reference, CMOS levels
+   * - start, stop
+     - input
+     - events, rising edge
+   * - pd
+     - input
+     - power-down, high is asleep, asynchronous
+   * - ready
+     - output
+     - the loop is locked and codes are valid
+   * - code[9:0]
+     - output
+     - stop minus start in LSB, held until the next code
+   * - valid
+     - output
+     - one logic-clock pulse for each new code
+   * - over
+     - output
+     - the stop came 32 periods or more after its start
+
+Operation
+---------
+
+Conversion
+~~~~~~~~~~
+
+A start edge sets its channel's event latch, which clocks the 32 latches of the start row and the
+capture of both coarse counters. The logic synchronises the event flag in two stages, encodes the
+thermometer code and stores the start timestamp, marks it valid and re-arms the channel. A stop edge
+does the same on the stop row, and the code is the stop timestamp less the latest valid start
+timestamp. valid pulses for one logic-clock cycle when code changes. A code leaves the logic 7.5 to
+12.7 ns after its stop, and a channel is ready for its next event 12.2 ns after the last one.
+
+A timestamp is 32 coarse counts plus the fine code. Counter A counts on the rising logic clock and
+counter B copies A on the falling edge. An event near A's change reads B and one near B's change reads
+A, chosen by the top bit of the fine code after a fixed offset, which leaves 8 LSB on either side of
+each counter's change.
+
+Multiple stops
+~~~~~~~~~~~~~~
+
+Several stops can follow one start, each coded against it. A stop with no valid start gives no valid
+pulse. A start and a stop in the same logic-clock cycle are ordered by their timestamps.
+
+Over-range
+~~~~~~~~~~
+
+over is set with a code whose stop came 32 reference periods (80 ns) or more after its start. The code
+itself then wraps modulo 1024 and carries no information.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+While pd is high the reference gate is closed at its first stage, the bias branch is off, vctrl is
+preset to vdd (the shortest line delay), the latches are precharged and the logic is held in reset.
+The reference may keep running. When pd falls, the gate opens on a low phase of the reference, the
+phase detector's reference input is held until the first line edge arrives so that the line starts
+below one period, and the loop lengthens the line to one period. ready rises after eight consecutive
+in-window cycles of both lock samplers and falls at pd. Events before ready are ignored, and the first
+code after ready is valid.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from one whole CI run on a clean clone, at the corners of the locked limits:
+tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
+source column says whether a figure comes from the model, the schematic or the extracted array. The
+dll, tdc, power and pd benches simulate the extracted array with every other analog block as a
+schematic. Rows of the specification that are not met are listed after the tables.
+
+.. include:: characteristics.rst
+
+RESULTSRUN
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - condition
+   * - reference frequency
+     - 400 MHz
+     - the line locks to one period, so the LSB is the period over 32
+   * - LSB
+     - 78.125 ps
+     - locked
+   * - range
+     - 1024 LSB (80 ns)
+     - longer intervals set over
+   * - event edge
+     - rising
+     - 100 ps edges through 50 ohm in every bench
+   * - event spacing on one channel
+     - 12.2 ns min
+     - the channel re-arms after its timestamp is stored
+   * - code latency after stop
+     - 7.5 to 12.7 ns
+     - valid rises with the new code
+   * - valid pulse
+     - one logic-clock period (2.5 ns)
+     -
+   * - wake-up, pd release to ready
+     - 500 ns max
+     - per corner in the table above
+   * - pd
+     - asynchronous
+     - the logic leaves reset through a two-stage synchroniser
+
+Layout
+------
+
+The analog core is drawn with klayout.db and the kit's PCells, checked by DRC and LVS and extracted
+with capacitance only. Every macro figure above named extracted comes from that netlist (1,780
+transistors, one for each drawn finger).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - contents
+   * - array (layout/array.py)
+     - 270.5 x 54.0 um
+     - 36 columns: three dummies at the input end (the pfd's input and reference dummies and the
+       line's input dummy), elements 0 to 31 and an output dummy, each element with its start latch
+       above and its stop latch below
+   * - bias (layout/bias.py)
+     - 31.5 x 16.7 um
+     - replica bias, power-down gating and vctrl preset
+
+The clock input, event inputs, phase detector and charge pump are simulated as schematics with
+estimated wire loads.
+
+.. image:: array_layout.png
+   :alt: array layout
+
+Curves
+------
+
+The plots are made by scripts/datasheet_plots.py from the run folders of the whole CI run that the
+tables above come from (`make datasheet`).
+
+The loop's approach from power-down release at each corner, as the line delay less one period of each
+identified edge (dll bench, extracted array):
+
+.. image:: lock_transient.png
+   :alt: lock transient
+
+The DNL of each bin and row from one locked transient at each corner, latch offsets left out (dll
+bench, extracted array):
+
+.. image:: dnl_extracted.png
+   :alt: DNL of the extracted array
+
+The DNL and INL of every code from the model's code-density record at the worst of four start phases,
+with each corner's block figures (dll bench, model):
+
+.. image:: model_linearity.png
+   :alt: model DNL and INL
+
+The error of each code of the tdc bench against an ideal 78.125 ps quantiser on both edges (tdc bench,
+extracted array):
+
+.. image:: code_error.png
+   :alt: code error against interval

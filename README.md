@@ -81,15 +81,16 @@ table. Every macro bench (dll, tdc, power, pd) simulates the extracted array; th
 schematic cells, the line bench with 5 fF of wire on each tap side, the drawn column's wiring outside
 the element.
 
-Two planted faults are patches that signoff applies to a copy: one start latch drawn on the wrong tap
-(tests/faults/start_latch_wrong_tap.patch), caught by LVS, and one starving NMOS of the element at
-minimum width (tests/faults/element_starve_min.patch), caught by tune_fast in the line bench.
+Four planted faults are patches that signoff applies to a copy: one start latch drawn on the wrong tap
+(tests/faults/start_latch_wrong_tap.patch), caught by LVS; one starving NMOS of the element at minimum
+width (tests/faults/element_starve_min.patch), caught by tune_fast in the line bench; the charge pump's
+DN source at twice the UP's width (tests/faults/cp_dn_double.patch), caught by the model's INL in the
+dll bench; and the coarse select on the inverted top bit (tests/faults/coarse_select_inverted.patch),
+caught by the logic bench.
 
 ![array layout](doc/array_layout.png)
 
-The analog power leaves out the logic, whose transistor netlist is not simulated yet, so the active
-power row (1.5 mW) is pending. The power-down current leaves out the logic's leakage for the same
-reason; the stretch row at 105 C already misses without it (3.60 uA against 2 uA).
+The datasheet (doc/datasheet.rst) describes the macro's pins, operation and characteristics.
 
 ## Getting started
 
@@ -100,8 +101,11 @@ Two commands do all the set-up on a fresh machine with the tools listed below.
 | `make tdc` | draws the array and bias block, then runs the whole macro on the extracted array at the typical corner from power-down release and prints its codes |
 | `make test` | passes the tests: the measurement code (pytest) and the control logic (Icarus) |
 
-`bash .ci/run` runs what CI runs: the tests, the layout scripts, then `signoff run` on each
-configuration in signoff/ (both at once), then prints the open items of signoff/pending.
+`bash .ci/run` runs what CI runs: the tests, the layout scripts and the logic through the OpenROAD
+flow (`make flow`), then `signoff run` on each configuration in signoff/ (both at once), then prints the
+open items of signoff/pending. `make logic-power` runs the power bench with the routed logic as
+transistors (about 100 CPU minutes at tt), which CI leaves out. `make datasheet SPEC=FOLDER` writes the
+datasheet's tables and plots from the run folders of a whole `signoff run`.
 
 ## Sign-off
 
@@ -115,7 +119,9 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 | tool | use |
 |---|---|
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the control logic in d_cosim and its test |
+| Icarus Verilog 13 | the control logic in d_cosim, the real-number model, the logic bench and the RTL test |
+| Yosys and OpenROAD-flow-scripts (FLOW_HOME) | the control logic from RTL to a routed sg13g2_stdcell netlist |
+| matplotlib (PyPI) | the datasheet's plots |
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2_stdcell |
 | signoff | sign-off of every row |
 | Python 3 with pytest | bench scripts and their tests |
@@ -127,9 +133,11 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 |---|---|
 | cells/ | one SPICE subcircuit for each block, the array netlist and the top |
 | rtl/ | control logic and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model around the control logic |
+| flow/ | the OpenROAD flow script, its settings, constraints and corner reports |
 | benches/ | the benches run by signoff and their measurement code |
-| scripts/ | the array netlist generator |
+| scripts/ | the array netlist generator, the routed logic's SPICE writer and the datasheet's tables and plots |
 | layout/ | the array's and the bias block's layout scripts, which write their GDS and LVS netlists into build/ |
 | signoff/ | the two configurations (the macro's benches, the drawn array), locked limits and the pending list |
 | tests/ | tests of the measurement code and the control logic, with their inputs in tests/cases/ |
-| doc/ | design review, design notes and simulation cost |
+| doc/ | datasheet, design review, design notes and simulation cost |
