@@ -206,8 +206,14 @@ def main():
     figure("vctrl_lock_v", locked_control)
 
     # element jitter at the locked control, an estimate from .noise
-    jitter = element_jitter(run, locked_control)
-    figure("jitter_ps", jitter * 1e12)
+    # A jitter run that fails leaves the jitter and the model's figures unmeasured, and their rows
+    # failed, but keeps the transistor figures above, which do not depend on them.
+    try:
+        jitter = element_jitter(run, locked_control)
+        figure("jitter_ps", jitter * 1e12)
+    except SimError as error:
+        jitter = None
+        failed.append(f"jitter_ps, model_inl_lsb and model_precision_ps: {error}")
 
     # the model with this record's figures
     try:
@@ -215,7 +221,7 @@ def main():
     except measure.MeasureError:
         gain = None
         failed.append("model_inl_lsb and model_precision_ps: the model needs the loop gain")
-    if gain is not None:
+    if gain is not None and jitter is not None:
         parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "jitter_ps": jitter * 1e12, "seed": model.SEED,
                   "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12}
         for row in ("start", "stop"):

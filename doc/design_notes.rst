@@ -378,12 +378,20 @@ it only under make logic-power, and the row is listed as not met.
 Setup slack at the slow corner
 ------------------------------
 
-The routed logic misses setup by 0.875 ns at the slow corner (1.08 V, 125 C, 5% derate). The path runs
-from the start stamp register through the 10-bit subtraction that orders a start and a stop of the same
-cycle, into the select of the stop's age register, 3.2 ns of data in a 2.5 ns period. Synthesis against
-a shorter clock period did not shorten it. Splitting the subtraction into its fine and coarse parts with
-a borrow select, or giving the ordering its own pipeline stage, are the candidates and have not been
-built.
+The routed logic misses setup by 0.855 ns at the slow corner (1.08 V, 125 C, 5% derate; make flow on
+the logic that this note's CI run simulates). The path runs from the start stamp register through the
+10-bit subtraction that orders a start and a stop of the same cycle, into the select of the stop's age
+register, 3.2 ns of data in a 2.5 ns period. Three changes were tried, each through make flow.
+
+* Synthesis against a shorter clock period did not shorten the path.
+* Taking the order from the registered difference a cycle later left the subtractions themselves as
+  the worst paths (difference_new and difference_old at -0.571 ns), because Yosys builds them as
+  ripple chains.
+* Registering each difference as a 5-bit fine half with its borrow and a 5-bit coarse half, joined a
+  cycle later, met setup at the slow corner with no margin (0.000 ns, on the clock-gate enables, which
+  the flow repaired to exactly zero) and hold with 0.073 ns at the fast corner. The RTL test and the
+  logic bench passed on it. It adds one logic-clock period to the code latency and has not been run
+  in the transistor benches, so the logic of this note's CI run does not carry it.
 
 Analog power
 ------------
@@ -436,3 +444,17 @@ logic's counter lag (counter a's change after the clock pin less the flags' dela
 registers, 0.27 ns between the slow and fast corners) is applied to the clock at the logic boundary of the
 tdc, power and pd benches and to the model's clock offset, and PHASE_A is that lag in whole LSB (3). The
 flow bench holds the routed lag within 4 LSB of it at both corners (row alignment).
+
+Jitter run in mismatch samples
+------------------------------
+
+In the whole CI run of the model (commit 8395fbb) the dll bench stopped in mismatch samples 1 and 2 at
+tt. The jitter estimate holds the element's taps at their crossing by forcing currents found in a
+separate operating-point run, and checks that the noise run lands there within 2 mV. In those two
+samples it landed 3.1 mV and 46.6 mV from the crossing (jitter_noise.log of each run), so the bench
+exited and voided the phase error and DNL of those samples, which the mismatch rows judge. The cause of
+the shift was not found. The dll bench now reports the jitter and the model's figures as not measured
+when the jitter run fails, and keeps its transistor figures. No row judges the jitter or the model in
+the mismatch samples; at a corner the missing figures fail the INL and precision rows. A replay of
+sample 2's record through the changed bench reproduced the same miss of the crossing and printed every
+transistor figure.
