@@ -122,14 +122,17 @@ While pd is high the reference gate is closed at its first stage, the bias branc
 preset to vdd (the shortest line delay), the latches are precharged and the logic is held in reset.
 The reference may keep running. When pd falls, the gate opens on a low phase of the reference, the
 phase detector's reference input is held until the first line edge arrives so that the line starts
-below one period, and the loop lengthens the line to one period. ready rises after eight consecutive
+below one period, and the loop lengthens the line to one period. At ff_cold the first corrections
+carry the line about 1 ns past one period before it settles, and at tt about 0.2 ns (lock transient
+below), far from the two periods at which it could lock on a harmonic. ready rises after eight consecutive
 in-window cycles of both lock samplers and falls at pd. Events before ready are ignored, and the first
 code after ready is valid.
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from one whole CI run on a clean clone, at the corners of the locked limits:
+Every figure below is from the whole CI run of commit 8395fbb on 2026-12-20 (`bash .ci/run` on a clean
+clone with the locked limits beside it), at the corners of the locked limits:
 tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 source column says whether a figure comes from the model, the schematic or the extracted array. The
 dll, tdc, power and pd benches simulate the extracted array with every other analog block as a
@@ -137,7 +140,56 @@ schematic. Rows of the specification that are not met are listed after the table
 
 .. include:: characteristics.rst
 
-RESULTSRUN
+In that run the extracted array's element delay at the fastest control was 67.3 ps at ss_cold and
+65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.345 uA,
+0.061 uA of it in the analog blocks and 0.285 uA in the routed logic held in reset. At ff_cold and
+105 C it was 30.3 uA, 26.7 uA of it in the logic, against the 2 uA stretch row. The routed logic had
+no routing violation, setup slack of -0.855 ns at the slow corner and 0.649 ns at the fast corner, and
+hold slack of 0.267 ns and 0.110 ns. Counter a changed 0.748 ns after the logic clock pin at the slow
+corner and 0.314 ns at the fast corner, and a flag reached the capture registers 0.375 ns and 0.154 ns
+after its pin, which holds the counters' change within 2.09 LSB of the design's counter lag of 0.27 ns.
+The logic bench passed all 1,584 of its checks with no unknown output after reset.
+
+These rows of the specification are not met in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - reason
+   * - active power at tt
+     - 1.5 mW
+     - 1.43 mW for the analog part alone
+     - The routed logic as transistors runs only under make logic-power, outside CI, and its
+       clock-gated netlist draws 0.35 mW or more while acquiring.
+   * - setup slack of the routed logic
+     - 0 ns min
+     - -0.855 ns at the slow corner
+     - The 10-bit subtractions that order a start and a stop of one cycle do not fit one period.
+   * - phase error over the eight mismatch samples at tt
+     - 23 ps
+     - 26.1 ps (sample 2)
+     - The pump's dump node offset moves with each sample.
+   * - element delay change with both latches held, worst control
+     - 0.8%
+     - 1.07% at ss_cold
+     - At 0.30 V of control, where the loop never settles, 0.33% at most at the lock point.
+   * - charge pump UP against DN over the control range
+     - 2.3%
+     - 27.5% at ff_cold
+     - 3.9% at most at the lock point.
+   * - power-down current, fast at 105 C (stretch)
+     - 2 uA
+     - 30.3 uA
+     - The routed logic's leakage.
+
+In mismatch samples 1 and 2 of that run the dll bench stopped in its jitter estimate, so their phase
+error and DNL were not judged. The bench had printed both before it stopped, and the tables above
+include them. The bench now reports the jitter and model figures as not measured when the jitter run
+fails. A run of the changed bench at tt with samples 1 and 2 (signoff sim) printed the same phase
+error and DNL for both samples (21.2 and 26.1 ps, 0.31 and 0.40 LSB).
 
 Timing
 ------

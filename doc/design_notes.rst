@@ -368,7 +368,8 @@ Size and power of the routed logic
 
 The plan counted about 300 cells for the control logic. Through the kit's flow the clock-gated RTL
 gave 1,545 cells after synthesis and 2,059 after routing, of which about 500 are buffers that the
-repair steps added, and 14,630 transistors. On a short record made up for the purpose (reset, lock,
+repair steps added, and 14,630 transistors. With the encoder in whole-word rotations the routed
+netlist of the CI run had 2,139 cells and 14,938 transistors. On a short record made up for the purpose (reset, lock,
 one start and one stop), that netlist as transistors drew 0.35 mW while acquiring and 1.07 to 1.14 mW
 over a 15 to 20 ns window holding a start and a stop. With the analog part at 1.43 mW (power bench, tt,
 extracted array), the active power row of 1.5 mW cannot hold, and the logic deck itself costs about
@@ -455,6 +456,6 @@ samples it landed 3.1 mV and 46.6 mV from the crossing (jitter_noise.log of each
 exited and voided the phase error and DNL of those samples, which the mismatch rows judge. The cause of
 the shift was not found. The dll bench now reports the jitter and the model's figures as not measured
 when the jitter run fails, and keeps its transistor figures. No row judges the jitter or the model in
-the mismatch samples; at a corner the missing figures fail the INL and precision rows. A replay of
-sample 2's record through the changed bench reproduced the same miss of the crossing and printed every
-transistor figure.
+the mismatch samples; at a corner the missing figures fail the INL and precision rows. A run of the
+changed bench at tt with samples 1 and 2 (signoff sim) met the same misses of the crossing and printed
+every transistor figure, the same as in the CI run.

@@ -31,8 +31,6 @@ CHARACTERISTICS = [
     ("element delay, slowest control", "line", "delay_max_ps", "78.125 ps min", "schematic"),
     ("charge pump UP against DN at lock", "cp", "cp_mismatch_pct_lock", "", "schematic"),
     ("analog power, locked, 10 MHz conversions", "power", "analog_power_mw", "", "extracted"),
-    ("logic power, same activity", "power", "logic_power_mw", "", "transistor netlist"),
-    ("active power", "power", "active_power_mw", "1.5 mW max", "extracted and transistor netlist"),
     ("power-down current (ff_cold column at 105 C)", "pd", "pd_current_ua", "0.5 uA max at tt, 2 uA max fast at 105 C (stretch)",
      "extracted and transistor netlist"),
 ]
