@@ -161,9 +161,9 @@ These rows of the specification are not met in that run.
      - reason
    * - active power at tt
      - 1.5 mW
-     - 1.43 mW for the analog part alone
-     - The routed logic as transistors runs only under make logic-power, outside CI, and its
-       clock-gated netlist draws 0.35 mW or more while acquiring.
+     - 2.19 mW (make logic-power at tt, same record as the CI run's power bench)
+     - The routed logic as transistors draws 0.762 mW beside 1.43 mW of analog power. It runs only
+       under make logic-power, outside CI.
    * - setup slack of the routed logic
      - 0 ns min
      - -0.855 ns at the slow corner

@@ -374,7 +374,9 @@ one start and one stop), that netlist as transistors drew 0.35 mW while acquirin
 over a 15 to 20 ns window holding a start and a stop. With the analog part at 1.43 mW (power bench, tt,
 extracted array), the active power row of 1.5 mW cannot hold, and the logic deck itself costs about
 65 CPU minutes over the power bench's record, more than CI can spend. The power bench therefore runs
-it only under make logic-power, and the row is listed as not met.
+it only under make logic-power. That run at tt, on the record of the power bench and the netlist of
+the CI run, gave 0.762 mW for the logic (0.012 mW of it charging the logic's inputs) and 2.19 mW of
+active power, and the row is listed as not met.
 
 Setup slack at the slow corner
 ------------------------------

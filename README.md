@@ -50,7 +50,7 @@ each corner's block figures. doc/datasheet.rst has every figure by corner.
 | held shift, worst control (line, project row) | 0.8% | 0.96 | 0.99 | 1.07 | 0.58; three not met |
 | charge pump UP against DN over the control range (cp, project row) | 2.3% | 23.1 | 19.5 | 24.7 | 27.5, all not met |
 | analog power, locked, 10 MHz conversions (power, extracted) | | 1.43 mW | | | |
-| active power, with the routed logic as transistors (power) | 1.5 mW | not measured in CI, not met | | | |
+| active power, with the routed logic as transistors (power under make logic-power) | 1.5 mW | 2.19, not met (logic 0.76) | | | |
 | power-down current (pd, extracted and routed logic) | 0.5 uA | 0.345 | | | |
 | power-down current at 105 C (pd, stretch) | 2 uA | | | | 30.3, not met |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | | |
@@ -73,8 +73,8 @@ The control logic goes through the kit's OpenROAD flow (flow/run.sh) at 400 MHz 
 corners and a 5% derate. It routes with no violation and meets hold, but misses setup by 0.855 ns at
 the slow corner (design notes, setup slack at the slow corner). The routed logic, 2,139 cells and 14,938
 transistors, is simulated as transistors in the pd bench, and in the power bench under
-`make logic-power`, because that deck takes about 65 CPU minutes. With the analog part at 1.43 mW, the
-logic's 0.35 mW or more leaves the active power row of 1.5 mW out of reach (design notes, size and power
+`make logic-power`, because that deck takes about 65 CPU minutes. There, at tt, the logic drew 0.762 mW
+and the macro 2.19 mW against the active power row of 1.5 mW (design notes, size and power
 of the routed logic, and analog power).
 
 The static phase error holds its row at every corner but misses the plan's 12 ps target, and misses the
