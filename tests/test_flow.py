@@ -102,8 +102,23 @@ def test_phase_a_follows_the_counter_lag():
 
 # transistor netlist of the routed logic
 
+# net loads of the small routed netlist, in pF, as the flow's parasitics would name them
+WIRE_LOADS = [("clk", 0.0021), ("_01_", 0.00125), ("count_a\\[0\\]", 0.0008), ("code\\[3\\]", 0.0004)]
+
+
+def spef(loads=WIRE_LOADS):
+    """A minimal SPEF for the test netlist: a name map and one total capacitance for each net."""
+    lines = ['*SPEF "ieee 1481-1999"', '*DESIGN "puftick_ctrl"', "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM",
+             "*L_UNIT 1 HENRY", "", "*NAME_MAP"]
+    lines += [f"*{index} {name}" for index, (name, _) in enumerate(loads, 1)]
+    lines += ["", "*PORTS", "clk I", ""]
+    for index, (name, load) in enumerate(loads, 1):
+        lines += [f"*D_NET *{index} {load}", "*CONN"] + (["*P clk I"] if name == "clk" else []) + ["*END", ""]
+    return "\n".join(lines)
+
+
 def converted():
-    return logic_netlist.convert(case("flow_logic.v"), case("flow_logic.spef"), case("flow_cells.spice"))
+    return logic_netlist.convert(case("flow_logic.v"), spef(), case("flow_cells.spice"))
 
 
 def test_netlist_port_order_and_supplies():
@@ -133,12 +148,12 @@ def test_netlist_leaves_fill_out():
 def test_netlist_unknown_cell_fails():
     with pytest.raises(logic_netlist.NetlistError):
         logic_netlist.convert(case("flow_logic.v").replace("sg13g2_inv_1 _03_", "sg13g2_nand9_1 _03_"),
-                              case("flow_logic.spef"), case("flow_cells.spice"))
+                              spef(), case("flow_cells.spice"))
 
 
 def test_netlist_spef_without_unit_fails():
     with pytest.raises(logic_netlist.NetlistError):
-        logic_netlist.convert(case("flow_logic.v"), case("flow_logic.spef").replace("*C_UNIT 1 PF\n", ""),
+        logic_netlist.convert(case("flow_logic.v"), spef().replace("*C_UNIT 1 PF\n", ""),
                               case("flow_cells.spice"))
 
 
