@@ -363,38 +363,131 @@ encoder is now written with whole-word rotations and a lowest-set-bit select. It
 as the loop form on every circular run of ones with up to two bits flipped and on 200,000 random words
 (an Icarus comparison of the two), and the same 425,392 model codes, in 185 CPU seconds.
 
+The rebuilt logic has one encoder for each channel. One encoder shared by both channels was tried
+first, the stop taking it from its first synchroniser stage and a start waiting for it. A start and a
+stop in one clock cycle then re-armed the start up to five cycles late, and in the logic bench at
+PHASE_A = 3 a start pin 15 ns after such a pair rose at 7,499.8 ns while the start's re-arm was still
+high (7,499.4 to 7,501.9 ns), so that start was lost.
+
+An encoder that prefers a step of two ones and two zeros took 270 to 290 cells through Yosys, and two
+of them left too little of the 800-cell budget. The encoder now takes the lowest step from one to zero
+after the majority of three, in 164 cells. An Icarus comparison with the earlier encoder gave the same
+fine code on every circular run of ones with at most one bit flipped (34,848 words), and a different
+one on 4,784 of 220,064 runs of 10 to 22 ones with two bits flipped, where the flips leave an
+alternating stretch beside a transition. A word with one bubble at each edge codes as before.
+
+The stamp registers load two periods less 1 ns after the flag at the latest. With the lowest step
+found by halves over the whole word, that path missed by 0.37 ns at the slow corner after routing.
+Finding the lowest step in each byte and then the lowest byte cut the encoder from 2.56 to 1.81 ns
+at the slow corner (OpenSTA on the Yosys netlist, without wires), and the path now meets.
+
+The flow's own synthesis mapped an intermediate cut of the logic into 973 cells with its area script
+and 1,331 with its speed script, where Yosys's default mapping gave 640 for the same RTL. flow/run.sh therefore synthesises
+with flow/synth.tcl and hands that netlist to the flow.
+
+With both counters captured whole the logic needed 88 flip-flops. Counter a now counts in Gray code,
+and each channel captures a and b's parity, 6 bits in place of 10. Near a's change b still holds a's
+old count, so the parity tells whether a was captured before or after its change. The parity passes a
+five-input XOR, 0.87 ns from b's clock at the slow corner against 0.75 ns allowed for a's bits, and is
+read only by events 8 LSB or more after b's change, so its constraint is 8 LSB longer.
+
+The difference is taken two cycles after the stop's stamp, from registers that hold still over those
+cycles, and the constraints give it two cycles. A start whose stamp was taken a cycle before the stop's
+is the latest start, and one from the same cycle is ordered by the two stamps, as before. A start moves
+into the start register two cycles after its stamp, so that a stop of the same cycle still finds the
+start before it there.
+
 Size and power of the routed logic
 ----------------------------------
 
-The plan counted about 300 cells for the control logic. Through the kit's flow the clock-gated RTL
-gave 1,545 cells after synthesis and 2,059 after routing, of which about 500 are buffers that the
-repair steps added, and 14,630 transistors. With the encoder in whole-word rotations the routed
-netlist of the CI run had 2,139 cells and 14,938 transistors. On a short record made up for the purpose (reset, lock,
-one start and one stop), that netlist as transistors drew 0.35 mW while acquiring and 1.07 to 1.14 mW
-over a 15 to 20 ns window holding a start and a stop. With the analog part at 1.43 mW (power bench, tt,
-extracted array), the active power row of 1.5 mW cannot hold, and the logic deck itself costs about
-65 CPU minutes over the power bench's record, more than CI can spend. The power bench therefore runs
-it only under make logic-power. That run at tt, on the record of the power bench and the netlist of
-the CI run, gave 0.762 mW for the logic (0.012 mW of it charging the logic's inputs) and 2.19 mW of
-active power, and the row is listed as not met.
+The plan counted about 300 cells for the control logic. Through the kit's flow the first clock-gated
+RTL gave 2,139 cells, 120 flip-flops and 14,938 transistors (the netlist of the CI run). The power
+bench under make logic-power at tt, on the record of the power bench, gave 0.762 mW for that netlist
+as transistors (0.012 mW of it charging the logic's inputs) and 2.19 mW of active power, and the row
+is listed as not met.
+
+Where that power goes was estimated with OpenROAD's report_power at tt (typical Liberty, the routed
+SPEF) on the switching activity of an Icarus simulation of the routed netlist with typical SDF delays
+(flow/power.sh). The simulation is driven as the power bench's logic deck is (pd released at 1 ns,
+lock at 2 ns, start and stop pairs 37.9 ns apart at 10 MHz) and recorded from 60 to 160 ns, which
+holds one stop and one start. Clocks are left virtual there, because report_power gives every pin of
+a clock network its clock's full rate and would clock the gated registers at 400 MHz.
+
+.. list-table:: report_power at tt over one conversion period, in uW
+   :header-rows: 1
+
+   * - group
+     - earlier netlist
+     - rebuilt netlist
+   * - free-running tree
+     - 191 (8 cells)
+     - 207 (8 cells)
+   * - free-running flip-flops (counters, first stages)
+     - 361 (12)
+     - 324 (12)
+   * - counter logic
+     - 8
+     - 4
+   * - clock gates (latch and AND)
+     - 118 (16 cells)
+     - 137 (18 cells)
+   * - gated clock tree
+     - 65 (44)
+     - 42 (34)
+   * - gated registers
+     - 190 (86)
+     - 109 (54)
+   * - capture registers
+     - 57 (20)
+     - 32 (12)
+   * - encoders and subtractors
+     - 138 (1,267 cells)
+     - 85 (552 cells)
+   * - repair buffers
+     - 140 (630)
+     - 11 (41)
+   * - other logic
+     - 22 (48)
+     - 41 (60)
+   * - total
+     - 1,291
+     - 991
+
+For the earlier netlist report_power reads 1.29 mW where its transistor deck drew 0.762 mW, so these
+figures run 1.69 times high and their shares are the useful part. In the earlier netlist the
+free-running part (tree, 12 flip-flops, counter logic and the gates' latches) took 53%, the gated
+registers with their tree 20% and the repair buffers 11%. The repair buffers were 67 input and 15
+output port buffers, 144 buffers that the placement's repair put on 74 nets over the Liberty's fanout
+limit of 8, and 141 that the setup repair added on the failing subtraction paths (the flow's logs).
+
+The rebuilt netlist has 794 cells and 80 flip-flops. The same run reads 0.99 mW for it,
+which is about 0.59 mW in the transistor deck's terms after the earlier netlist's ratio. This is an
+estimate from report_power, and the logic has not been run as transistors. Most of it is the
+free-running part (68%), the 12 flip-flops on the reference clock and the seven clock gates'
+latches with the tree that drives them, against the plan's 0.22 mW.
 
 Setup slack at the slow corner
 ------------------------------
 
-The routed logic misses setup by 0.855 ns at the slow corner (1.08 V, 125 C, 5% derate; make flow on
-the logic that this note's CI run simulates). The path runs from the start stamp register through the
-10-bit subtraction that orders a start and a stop of the same cycle, into the select of the stop's age
-register, 3.2 ns of data in a 2.5 ns period. Three changes were tried, each through make flow.
+The first routed logic missed setup by 0.855 ns at the slow corner (1.08 V, 125 C, 5% derate; make
+flow on the logic of the CI run). The path ran from the start stamp register through the 10-bit
+subtraction that orders a start and a stop of the same cycle, into the select of the stop's age
+register, 3.2 ns of data in a 2.5 ns period. Synthesis against a shorter period did not shorten it,
+and taking the order a cycle later left the subtractions at -0.571 ns.
 
-* Synthesis against a shorter clock period did not shorten the path.
-* Taking the order from the registered difference a cycle later left the subtractions themselves as
-  the worst paths (difference_new and difference_old at -0.571 ns), because Yosys builds them as
-  ripple chains.
-* Registering each difference as a 5-bit fine half with its borrow and a 5-bit coarse half, joined a
-  cycle later, met setup at the slow corner with no margin (0.000 ns, on the clock-gate enables, which
-  the flow repaired to exactly zero) and hold with 0.073 ns at the fast corner. The RTL test and the
-  logic bench passed on it. It adds one logic-clock period to the code latency and has not been run
-  in the transistor benches, so the logic of this note's CI run does not carry it.
+The rebuilt logic takes its differences from registers that hold still for two cycles, with that
+exception in the constraints, and the flow repairs setup and hold to 0.1 ns. Make flow gives
+794 cells, 80 flip-flops and the seven clock gates' latches, 6,970 transistors as converted for the
+power bench, and no route violation. At the fast corner setup slack is 0.676 ns and hold slack 0.102
+ns. At the slow corner hold slack is 0.246 ns and every flip-flop's setup and recovery check keeps at
+least 0.100 ns (the release of reset into count_b), but the flow reads a worst setup slack of 0.000 ns.
+That figure is the clock gates' latches, which take their enables while transparent and borrow, and a
+borrowing latch input reads zero slack. The gating checks that the enables then reach keep 0.79 ns or
+more. Forbidding the borrowing (set_max_time_borrow 0 on the latches) left -0.019 ns on the start gate's
+enable and gave 801 cells, so it was not kept.
+
+The routed counter lag is 0.39 to 0.42 ns at the slow corner and 0.17 ns at the fast corner, within
+1.9 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand.
 
 Analog power
 ------------

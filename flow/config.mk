@@ -8,12 +8,18 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/puftick_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/puftick_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The flow's own ABC scripts mapped a cut of this logic into 973 cells (area) and 1,331 (speed) where
+# Yosys's default mapping gave 640, so run.sh synthesises with flow/synth.tcl first.
+export SYNTH_NETLIST_FILES = $(WORK_HOME)/puftick_ctrl_synth.v
+
 # slow and fast timed and repaired together
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
+# The macro's own cells drive and load every port, so the ports get no buffers of their own.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
@@ -37,7 +43,8 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export PUFTICK_SDC = $(SDC_FILE)
-export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
 
 # decaps have no function and stay out of the transistor netlist
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -23,6 +23,10 @@ set_output_delay 0.5 -clock clk [all_outputs]
 # the counters is bounded, which keeps the bits of one count together at the capture.
 set_max_delay 1.0 -ignore_clock_latency -from [get_cells {count_a* count_b*}] -to [get_clocks {flag_start flag_stop}]
 set_max_delay $period -ignore_clock_latency -from [get_clocks clk] -to [get_clocks {flag_start flag_stop}]
+
+# b's parity goes through a five-input XOR, and only events 8 LSB or more after b's change read
+# it, so its capture has 8 LSB more than a's bits.
+set_max_delay [expr {1.0 + 8 * $period / 32}] -ignore_clock_latency -from [get_cells count_b*] -to [get_cells {start_b_odd* stop_b_odd*}]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks {flag_start flag_stop}]
 
 # The captured counts and the thermometer hold until the channel is re-armed, and the stamp
@@ -32,6 +36,13 @@ set_input_delay 0 -clock flag_start [get_ports therm_start*]
 set_input_delay 0 -clock flag_stop [get_ports therm_stop*]
 set_max_delay [expr {2 * $period - 1.0}] -ignore_clock_latency -from [get_clocks {flag_start flag_stop}] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks {flag_start flag_stop}] -to [get_clocks clk]
+
+# The code takes the difference two cycles after the stop's stamp, from stamps and a start time
+# that the RTL holds still over those two cycles.
+set difference_inputs [get_cells {code* start_stamp* start_time*} -filter "ref_name =~ sg13g2_dfr*"]
+set difference_outputs [get_cells {code* over* valid*} -filter "ref_name =~ sg13g2_dfr*"]
+set_multicycle_path 2 -setup -from $difference_inputs -to $difference_outputs
+set_multicycle_path 1 -hold -from $difference_inputs -to $difference_outputs
 
 # pd, lock_a and lock_b are asynchronous, each through its own two-stage synchroniser
 set_false_path -from [get_ports {pd lock_a lock_b}]

@@ -8,6 +8,12 @@ reports=$work/reports/ihp-sg13g2/puftick_ctrl/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 rm -f "$results/rtl.sha256"
+
+# synthesis, which the flow then reads in place of its own
+PUFTICK_SYNTH_LIB=$lib/sg13g2_stdcell_typ_1p20V_25C.lib PUFTICK_RTL="$root/rtl/puftick_ctrl.sv" \
+  PUFTICK_LATCH_MAP=$FLOW_HOME/platforms/ihp-sg13g2/cells_latch.v PUFTICK_SYNTH_STAT=$work/synth_stat.txt \
+  PUFTICK_SYNTH_NETLIST=$work/puftick_ctrl_synth.v yosys -c "$root/flow/synth.tcl" > "$work/synth.log" 2>&1
+
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" finish
 

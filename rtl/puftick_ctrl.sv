@@ -38,12 +38,20 @@ module puftick_ctrl #(
 
   assign rst_n = reset_sync[1];
 
-  // coarse counters
-  logic [4:0] count_a, count_b;
+  // coarse counters, in Gray code
+  // One bit changes at a time, so a capture that meets a's change holds its old or its new
+  // count and never a mixture, and the captures' inputs switch once a period.
+  logic [4:0] count_a, count_b, count_a_binary, count_a_next;
+
+  puftick_gray_increment a_increment (
+    .count  (count_a),
+    .binary (count_a_binary),
+    .next   (count_a_next)
+  );
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) count_a <= '0;
-    else        count_a <= count_a + 5'd1;
+    else        count_a <= count_a_next;
 
   // b copies a half a period later, so their relation never depends on the reset phase
   always_ff @(negedge clk or negedge rst_n)
@@ -51,15 +59,20 @@ module puftick_ctrl #(
     else        count_b <= count_a;
 
   // capture on the event flags
-  logic [4:0] start_a, start_b, stop_a, stop_b;
+  // Near a's change b still holds a's old count, so b's parity tells whether a was captured
+  // before or after its change, and a with b's parity gives b whole.
+  logic [4:0] start_a, stop_a;
+  logic       start_b_odd, stop_b_odd, count_b_odd;
+
+  assign count_b_odd = ^count_b;
 
   always_ff @(posedge flag_start or negedge rst_n)
-    if (!rst_n) {start_a, start_b} <= '0;
-    else        {start_a, start_b} <= {count_a, count_b};
+    if (!rst_n) {start_a, start_b_odd} <= '0;
+    else        {start_a, start_b_odd} <= {count_a, count_b_odd};
 
   always_ff @(posedge flag_stop or negedge rst_n)
-    if (!rst_n) {stop_a, stop_b} <= '0;
-    else        {stop_a, stop_b} <= {count_a, count_b};
+    if (!rst_n) {stop_a, stop_b_odd} <= '0;
+    else        {stop_a, stop_b_odd} <= {count_a, count_b_odd};
 
   // first synchroniser stages
   logic start_first, stop_first;
@@ -75,7 +88,7 @@ module puftick_ctrl #(
 
   // lock count
   logic [1:0] lock_sync_a, lock_sync_b;
-  logic [3:0] lock_count;
+  logic [2:0] lock_count;
 
   always_ff @(posedge clk_acquire or negedge rst_n)
     if (!rst_n) begin
@@ -90,18 +103,19 @@ module puftick_ctrl #(
     if (!rst_n) begin
       lock_count <= '0;
       ready      <= 1'b0;
+    end else if (lock_sync_a[1] && lock_sync_b[1]) begin
+      lock_count <= lock_count + 3'd1;
+      if (lock_count == 3'd7) ready <= 1'b1;
     end else begin
-      if (lock_sync_a[1] && lock_sync_b[1]) lock_count <= lock_count + 4'd1;
-      else                                  lock_count <= '0;
-      if (lock_count == 4'd7 && lock_sync_a[1] && lock_sync_b[1]) ready <= 1'b1;
+      lock_count <= '0;
     end
 
   // channel clock gates
   // Each channel clock runs only while one of its registers would change. The gate opens on
   // the first synchroniser stage, one cycle ahead of the second stage that it clocks, so a
   // first stage still settling reaches the gate's latch with the time the second stage had.
-  logic start_second, stop_second, start_seen, stop_seen, start_event, stop_event;
-  logic start_busy, stop_busy, stop_pending;
+  logic start_second, start_seen, start_event, start_move;
+  logic stop_second, stop_seen, stop_event, stop_difference, start_same, start_early;
   logic clk_start, clk_stop;
 
   assign start_event = start_second && !start_seen;
@@ -109,13 +123,14 @@ module puftick_ctrl #(
 
   puftick_clock_gate start_gate (
     .clk    (clk),
-    .enable ((start_first ^ start_second) || (start_second ^ start_seen) || start_busy),
+    .enable ((start_first ^ start_second) || (start_second ^ start_seen) || rearm_start || start_move),
     .gclk   (clk_start)
   );
 
   puftick_clock_gate stop_gate (
     .clk    (clk),
-    .enable ((stop_first ^ stop_second) || (stop_second ^ stop_seen) || stop_busy || stop_pending || valid),
+    .enable ((stop_first ^ stop_second) || (stop_second ^ stop_seen) || rearm_stop || stop_difference
+             || valid),
     .gclk   (clk_stop)
   );
 
@@ -124,146 +139,153 @@ module puftick_ctrl #(
     if (!rst_n) begin
       start_second <= 1'b0;
       start_seen   <= 1'b0;
-      start_busy   <= 1'b0;
       rearm_start  <= 1'b0;
+      start_move   <= 1'b0;
     end else begin
       start_second <= start_first;
       start_seen   <= start_second;
-      start_busy   <= start_event;
       rearm_start  <= start_event;
+      start_move   <= rearm_start;
     end
 
-  always_ff @(posedge clk_stop or negedge rst_n)
-    if (!rst_n) begin
-      stop_second <= 1'b0;
-      stop_seen   <= 1'b0;
-      stop_busy   <= 1'b0;
-      rearm_stop  <= 1'b0;
-    end else begin
-      stop_second <= stop_first;
-      stop_seen   <= stop_second;
-      stop_busy   <= stop_event;
-      rearm_stop  <= stop_event;
-    end
-
-  // stage 1: stamps from the thermometer, which the row latches hold until re-armed
-  logic [9:0] start_stamp_live, stop_stamp_live, start_stamp, stop_stamp;
+  // stamps from the row latches, which hold until re-armed
+  logic [9:0] start_live, stop_live;
 
   puftick_stamp #(.PHASE_A(PHASE_A)) start_stamper (
     .therm   (therm_start),
     .count_a (start_a),
-    .count_b (start_b),
-    .stamp   (start_stamp_live)
+    .b_odd   (start_b_odd),
+    .stamp   (start_live)
   );
 
   puftick_stamp #(.PHASE_A(PHASE_A)) stop_stamper (
     .therm   (therm_stop),
     .count_a (stop_a),
-    .count_b (stop_b),
-    .stamp   (stop_stamp_live)
+    .b_odd   (stop_b_odd),
+    .stamp   (stop_live)
   );
 
-  // data clock gates
-  // Every gate hangs on clk, so each gated register sits one gate deep in the clock tree and
-  // no path between them needs hold buffers or loses setup time to a deeper branch.
-  logic clk_start_data, clk_stop_data;
+  // the start's stamp, then two cycles later the latest valid start
+  // A start before ready leaves start-valid low, and ready falls only through reset, so the
+  // start time is clocked only for starts after ready. The start time waits two cycles so that
+  // a stop of the same cycle still finds the start before it there.
+  logic [9:0] start_stamp, start_time;
+  logic       start_valid, clk_start_stamp, clk_start_time;
 
-  puftick_clock_gate start_data_gate (
+  puftick_clock_gate start_stamp_gate (
     .clk    (clk),
-    .enable (start_event || start_busy),
-    .gclk   (clk_start_data)
+    .enable (start_event),
+    .gclk   (clk_start_stamp)
   );
 
-  puftick_clock_gate stop_data_gate (
+  puftick_clock_gate start_time_gate (
     .clk    (clk),
-    .enable (stop_event || stop_busy || stop_pending),
-    .gclk   (clk_stop_data)
+    .enable (start_move && ready),
+    .gclk   (clk_start_time)
   );
 
-  always_ff @(posedge clk_start_data or negedge rst_n)
-    if (!rst_n)           start_stamp <= '0;
-    else if (start_event) start_stamp <= start_stamp_live;
+  always_ff @(posedge clk_start_stamp or negedge rst_n)
+    if (!rst_n) start_stamp <= '0;
+    else        start_stamp <= start_live;
 
-  always_ff @(posedge clk_stop_data or negedge rst_n)
-    if (!rst_n)          stop_stamp <= '0;
-    else if (stop_event) stop_stamp <= stop_stamp_live;
-
-  // stage 2: the differences from the latest two starts
-  logic [9:0] start_time, stop_after_new, stop_after_old, difference_new, difference_old;
-  logic       start_valid, use_new_start, new_for_stop;
-  logic [2:0] age, age_for_stop;
-  logic       clk_age, age_tick;
+  always_ff @(posedge clk_start_time or negedge rst_n)
+    if (!rst_n) begin
+      start_time  <= '0;
+      start_valid <= 1'b0;
+    end else begin
+      start_time  <= start_stamp;
+      start_valid <= 1'b1;
+    end
 
   // age of the latest valid start, in steps of 8 periods, for the over flag
   // Steps of 8 periods keep this counter off the full-rate clock. The age is then within
   // 10 periods of the interval, and the over test below needs only 16.
-  assign age_tick = count_a[2:0] == 3'd7;
+  logic [2:0] age, age_for_stop;
+  logic       clk_age, age_tick;
+
+  assign age_tick = count_a_binary[2:0] == 3'd7;
 
   puftick_clock_gate age_gate (
     .clk    (clk),
-    .enable ((start_busy && ready) || (age_tick && age != 3'd7)),
+    .enable ((start_move && ready) || (age_tick && age != 3'd7)),
     .gclk   (clk_age)
   );
 
   always_ff @(posedge clk_age or negedge rst_n)
     if (!rst_n)
       age <= 3'd7;
-    else if (start_busy && ready)
+    else if (start_move && ready)
       age <= 3'd0;
     else
       age <= age + 3'd1;
 
-  // a start and a stop in the same cycle are ordered by their stamps
-  assign stop_after_new = stop_stamp - start_stamp;
-  assign stop_after_old = stop_stamp - start_time;
-  assign use_new_start = start_busy && !stop_after_new[9];
+  // stop channel
+  // The code register takes the stop's stamp and, two cycles later, the difference. A start
+  // whose stamp was taken a cycle before the stop's is the latest start; one taken in the same
+  // cycle is ordered by the stamps, read from the start's stamp register.
+  logic [9:0] stop_after_new, stop_after_old, difference;
+  logic       use_new_start, clk_code;
 
-  // a start before ready leaves start-valid low
-  always_ff @(posedge clk_start_data or negedge rst_n)
-    if (!rst_n) begin
-      start_time  <= '0;
-      start_valid <= 1'b0;
-    end else if (start_busy) begin
-      start_valid <= ready;
-      if (ready) start_time <= start_stamp;
-    end
-
-  always_ff @(posedge clk_stop_data or negedge rst_n)
-    if (!rst_n) begin
-      difference_new <= '0;
-      difference_old <= '0;
-      new_for_stop   <= 1'b0;
-      age_for_stop   <= '0;
-    end else if (stop_busy) begin
-      difference_new <= stop_after_new;
-      difference_old <= stop_after_old;
-      new_for_stop   <= use_new_start;
-      age_for_stop   <= use_new_start ? 3'd0 : age;
-    end
+  assign stop_after_new = code - start_stamp;
+  assign stop_after_old = code - start_time;
+  assign use_new_start  = start_early || (start_same && !stop_after_new[9]);
+  assign difference     = use_new_start ? stop_after_new : stop_after_old;
+  assign age_for_stop   = use_new_start ? 3'd0 : age;
 
   always_ff @(posedge clk_stop or negedge rst_n)
     if (!rst_n) begin
-      stop_pending <= 1'b0;
-      valid        <= 1'b0;
+      stop_second     <= 1'b0;
+      stop_seen       <= 1'b0;
+      rearm_stop      <= 1'b0;
+      start_same      <= 1'b0;
+      start_early     <= 1'b0;
+      stop_difference <= 1'b0;
+      valid           <= 1'b0;
     end else begin
-      stop_pending <= stop_busy && ready && (start_valid || use_new_start);
-      valid        <= stop_pending;
+      stop_second     <= stop_first;
+      stop_seen       <= stop_second;
+      rearm_stop      <= stop_event;
+      if (stop_event) begin
+        start_same  <= start_event;
+        start_early <= rearm_start;
+      end
+      stop_difference <= rearm_stop && ready;
+      valid           <= stop_difference && (start_valid || use_new_start);
     end
 
-  // stage 3: code
-  logic [9:0] difference;
+  puftick_clock_gate code_gate (
+    .clk    (clk),
+    .enable ((stop_event && ready) || stop_difference),
+    .gclk   (clk_code)
+  );
 
-  assign difference = new_for_stop ? difference_new : difference_old;
-
-  always_ff @(posedge clk_stop_data or negedge rst_n)
+  always_ff @(posedge clk_code or negedge rst_n)
     if (!rst_n) begin
       code <= '0;
       over <= 1'b0;
-    end else if (stop_pending) begin
+    end else if (stop_difference) begin
       code <= difference;
       // 256 age > difference + 512, on the difference's top two bits
       over <= (age_for_stop == 3'd7) || (age_for_stop > {1'b0, difference[9:8]} + 3'd2);
+    end else begin
+      code <= stop_live;
     end
+
+endmodule
+
+
+module puftick_gray_increment (
+  input  logic [4:0] count,
+  output logic [4:0] binary,
+  output logic [4:0] next
+);
+
+  logic [4:0] incremented;
+
+  assign binary = {count[4], ^count[4:3], ^count[4:2], ^count[4:1], ^count};
+
+  assign incremented = binary + 5'd1;
+  assign next = incremented ^ (incremented >> 1);
 
 endmodule
 
@@ -273,32 +295,36 @@ module puftick_stamp #(
 ) (
   input  logic [31:0] therm,
   input  logic [4:0]  count_a,
-  input  logic [4:0]  count_b,
+  input  logic        b_odd,
   output logic [9:0]  stamp
 );
 
   localparam logic [4:0] PHASE_B = 5'(PHASE_A + 16);
   localparam logic [4:0] SELECT_OFFSET = 5'(PHASE_A - 8);
+  localparam logic [4:0] B_WRAP = 5'(PHASE_B < 5'(PHASE_A));
 
-  logic [4:0] fine, shifted;
+  logic [4:0] fine, shifted, coarse, a, b;
   logic       near_a;
-  logic [4:0] coarse;
 
   puftick_encoder encoder (
     .therm (therm),
     .fine  (fine)
   );
 
+  // the captured counts in binary, ahead of the fine code, which only selects among them
+  assign a = {count_a[4], ^count_a[4:3], ^count_a[4:2], ^count_a[4:1], ^count_a};
+
+  assign b = (a[0] == b_odd) ? a : a - 5'd1;
+
   // an event within 8 LSB of a's change reads b
   assign shifted = fine - SELECT_OFFSET;
   assign near_a  = !shifted[4];
 
-  always_comb begin
+  always_comb
     if (near_a)
-      coarse = count_b + 5'(fine < PHASE_B) + 5'(PHASE_B < 5'(PHASE_A));
+      coarse = (fine < PHASE_B) ? b + B_WRAP + 5'd1 : b + B_WRAP;
     else
-      coarse = count_a + 5'(fine < 5'(PHASE_A));
-  end
+      coarse = (fine < 5'(PHASE_A)) ? a + 5'd1 : a;
 
   assign stamp = {coarse, fine};
 
@@ -311,8 +337,10 @@ module puftick_encoder (
 );
 
   // whole-word rotations, because the model runs this once for every latch word in Icarus
-  logic [31:0] below, above, smooth, smooth_below, smooth_below2, smooth_above;
-  logic [31:0] step_wide, step_narrow, front, lowest;
+  logic [31:0] below, above, smooth, front;
+  logic [3:0]  found;
+  logic [2:0]  place [4];
+  logic [1:0]  group;
 
   // majority of three removes single bubbles
   assign below = {therm[30:0], therm[31]};
@@ -320,20 +348,25 @@ module puftick_encoder (
   assign smooth = (below & therm) | (therm & above) | (below & above);
 
   // the rising front is the step from ones to zeros
-  assign smooth_below  = {smooth[30:0], smooth[31]};
-  assign smooth_below2 = {smooth[29:0], smooth[31:30]};
-  assign smooth_above  = {smooth[0], smooth[31:1]};
-  assign step_wide   = smooth_below2 & smooth_below & ~smooth & ~smooth_above;
-  assign step_narrow = smooth_below & ~smooth;
+  assign front = {smooth[30:0], smooth[31]} & ~smooth;
 
-  assign front  = (step_wide != '0) ? step_wide : step_narrow;
-  assign lowest = front & (~front + 32'd1);
+  // lowest front, within each byte by halves and then the lowest byte; no front gives 0
+  for (genvar g = 0; g < 4; g++) begin : bytes
+    logic [7:0] bits;
+    logic [3:0] half;
+    logic [1:0] pair;
 
-  assign fine[0] = |(lowest & 32'haaaaaaaa);
-  assign fine[1] = |(lowest & 32'hcccccccc);
-  assign fine[2] = |(lowest & 32'hf0f0f0f0);
-  assign fine[3] = |(lowest & 32'hff00ff00);
-  assign fine[4] = |(lowest & 32'hffff0000);
+    assign bits = front[8 * g +: 8];
+    assign found[g] = bits != '0;
+    assign place[g][2] = bits[3:0] == '0;
+    assign half = place[g][2] ? bits[7:4] : bits[3:0];
+    assign place[g][1] = half[1:0] == '0;
+    assign pair = place[g][1] ? half[3:2] : half[1:0];
+    assign place[g][0] = !pair[0];
+  end
+
+  assign group = found[0] ? 2'd0 : found[1] ? 2'd1 : found[2] ? 2'd2 : 2'd3;
+  assign fine = (found != '0) ? {group, place[group]} : '0;
 
 endmodule
 
