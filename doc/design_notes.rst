@@ -381,9 +381,18 @@ found by halves over the whole word, that path missed by 0.37 ns at the slow cor
 Finding the lowest step in each byte and then the lowest byte cut the encoder from 2.56 to 1.81 ns
 at the slow corner (OpenSTA on the Yosys netlist, without wires), and the path now meets.
 
+Written as one generate block for each byte, that search made the model's code-density run take 110
+to 121 CPU seconds (three runs at tt on the ideal parameters, 425,392 codes each) where the earlier
+logic took 99 to 123. The same search in whole-word operations took 99 to 116 CPU seconds (three
+runs), 113.5 against 112.3 for the earlier logic when the two ran one after the other, and gives
+the same fine code on every word tried (400,000 random words and every circular run with up to two
+bits flipped). It synthesised into six more cells, and two flip-flops that loaded a constant, each
+with a tie cell of its own, now load a signal that is high whenever they are clocked (!pd into the
+reset synchroniser, ready into start-valid), which brings the routed logic back to 800 cells.
+
 The flow's own synthesis mapped an intermediate cut of the logic into 973 cells with its area script
-and 1,331 with its speed script, where Yosys's default mapping gave 640 for the same RTL. flow/run.sh therefore synthesises
-with flow/synth.tcl and hands that netlist to the flow.
+and 1,331 with its speed script, where Yosys's default mapping gave 640 for the same RTL. flow/run.sh
+therefore synthesises with flow/synth.tcl and hands that netlist to the flow.
 
 With both counters captured whole the logic needed 88 flip-flops. Counter a now counts in Gray code,
 and each channel captures a and b's parity, 6 bits in place of 10. Near a's change b still holds a's
@@ -421,37 +430,37 @@ a clock network its clock's full rate and would clock the gated registers at 400
      - rebuilt netlist
    * - free-running tree
      - 191 (8 cells)
-     - 207 (8 cells)
+     - 190 (8 cells)
    * - free-running flip-flops (counters, first stages)
      - 361 (12)
-     - 324 (12)
+     - 321 (12)
    * - counter logic
      - 8
-     - 4
+     - 5
    * - clock gates (latch and AND)
      - 118 (16 cells)
-     - 137 (18 cells)
+     - 139 (20 cells)
    * - gated clock tree
      - 65 (44)
      - 42 (34)
    * - gated registers
      - 190 (86)
-     - 109 (54)
+     - 108 (53)
    * - capture registers
      - 57 (20)
-     - 32 (12)
+     - 31 (12)
    * - encoders and subtractors
      - 138 (1,267 cells)
-     - 85 (552 cells)
+     - 84 (559 cells)
    * - repair buffers
      - 140 (630)
-     - 11 (41)
+     - 17 (39)
    * - other logic
      - 22 (48)
-     - 41 (60)
+     - 42 (60)
    * - total
      - 1,291
-     - 991
+     - 979
 
 For the earlier netlist report_power reads 1.29 mW where its transistor deck drew 0.762 mW, so these
 figures run 1.69 times high and their shares are the useful part. In the earlier netlist the
@@ -460,10 +469,10 @@ registers with their tree 20% and the repair buffers 11%. The repair buffers wer
 output port buffers, 144 buffers that the placement's repair put on 74 nets over the Liberty's fanout
 limit of 8, and 141 that the setup repair added on the failing subtraction paths (the flow's logs).
 
-The rebuilt netlist has 794 cells and 80 flip-flops. The same run reads 0.99 mW for it,
-which is about 0.59 mW in the transistor deck's terms after the earlier netlist's ratio. This is an
+The rebuilt netlist has 800 cells and 80 flip-flops. The same run reads 0.98 mW for it, which is
+about 0.58 mW in the transistor deck's terms after the earlier netlist's ratio. This is an
 estimate from report_power, and the logic has not been run as transistors. Most of it is the
-free-running part (68%), the 12 flip-flops on the reference clock and the seven clock gates'
+free-running part (67%), the 12 flip-flops on the reference clock and the seven clock gates'
 latches with the tree that drives them, against the plan's 0.22 mW.
 
 Setup slack at the slow corner
@@ -477,17 +486,17 @@ and taking the order a cycle later left the subtractions at -0.571 ns.
 
 The rebuilt logic takes its differences from registers that hold still for two cycles, with that
 exception in the constraints, and the flow repairs setup and hold to 0.1 ns. Make flow gives
-794 cells, 80 flip-flops and the seven clock gates' latches, 6,970 transistors as converted for the
-power bench, and no route violation. At the fast corner setup slack is 0.676 ns and hold slack 0.102
-ns. At the slow corner hold slack is 0.246 ns and every flip-flop's setup and recovery check keeps at
-least 0.100 ns (the release of reset into count_b), but the flow reads a worst setup slack of 0.000 ns.
+800 cells, 80 flip-flops and the seven clock gates' latches, 6,994 transistors as converted for the
+power bench, and no route violation. At the fast corner setup slack is 0.656 ns and hold slack 0.107
+ns. At the slow corner hold slack is 0.257 ns and every flip-flop's setup and recovery check keeps at
+least 0.154 ns (the release of reset into count_b), but the flow reads a worst setup slack of 0.000 ns.
 That figure is the clock gates' latches, which take their enables while transparent and borrow, and a
-borrowing latch input reads zero slack. The gating checks that the enables then reach keep 0.79 ns or
+borrowing latch input reads zero slack. The gating checks that the enables then reach keep 0.78 ns or
 more. Forbidding the borrowing (set_max_time_borrow 0 on the latches) left -0.019 ns on the start gate's
-enable and gave 801 cells, so it was not kept.
+enable and gave 801 cells on an earlier cut, so it was not kept.
 
-The routed counter lag is 0.39 to 0.42 ns at the slow corner and 0.17 ns at the fast corner, within
-1.9 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand.
+The routed counter lag is 0.37 to 0.40 ns at the slow corner and 0.16 to 0.17 ns at the fast corner,
+within 1.7 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand.
 
 Analog power
 ------------

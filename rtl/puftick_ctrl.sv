@@ -34,7 +34,7 @@ module puftick_ctrl #(
 
   always_ff @(posedge clk_acquire or posedge pd)
     if (pd) reset_sync <= 2'b00;
-    else    reset_sync <= {reset_sync[0], 1'b1};
+    else    reset_sync <= {reset_sync[0], !pd};
 
   assign rst_n = reset_sync[1];
 
@@ -194,7 +194,7 @@ module puftick_ctrl #(
       start_valid <= 1'b0;
     end else begin
       start_time  <= start_stamp;
-      start_valid <= 1'b1;
+      start_valid <= ready;
     end
 
   // age of the latest valid start, in steps of 8 periods, for the over flag
@@ -338,8 +338,8 @@ module puftick_encoder (
 
   // whole-word rotations, because the model runs this once for every latch word in Icarus
   logic [31:0] below, above, smooth, front;
-  logic [3:0]  found;
-  logic [2:0]  place [4];
+  logic [15:0] upper, lower, nibble;
+  logic [3:0]  found, empty4, empty2, odd;
   logic [1:0]  group;
 
   // majority of three removes single bubbles
@@ -351,22 +351,16 @@ module puftick_encoder (
   assign front = {smooth[30:0], smooth[31]} & ~smooth;
 
   // lowest front, within each byte by halves and then the lowest byte; no front gives 0
-  for (genvar g = 0; g < 4; g++) begin : bytes
-    logic [7:0] bits;
-    logic [3:0] half;
-    logic [1:0] pair;
-
-    assign bits = front[8 * g +: 8];
-    assign found[g] = bits != '0;
-    assign place[g][2] = bits[3:0] == '0;
-    assign half = place[g][2] ? bits[7:4] : bits[3:0];
-    assign place[g][1] = half[1:0] == '0;
-    assign pair = place[g][1] ? half[3:2] : half[1:0];
-    assign place[g][0] = !pair[0];
-  end
-
-  assign group = found[0] ? 2'd0 : found[1] ? 2'd1 : found[2] ? 2'd2 : 2'd3;
-  assign fine = (found != '0) ? {group, place[group]} : '0;
+  assign upper  = {front[31:28], front[23:20], front[15:12], front[7:4]};
+  assign lower  = {front[27:24], front[19:16], front[11:8], front[3:0]};
+  assign found  = {|front[31:24], |front[23:16], |front[15:8], |front[7:0]};
+  assign empty4 = {~|lower[15:12], ~|lower[11:8], ~|lower[7:4], ~|lower[3:0]};
+  assign nibble = (upper & {{4{empty4[3]}}, {4{empty4[2]}}, {4{empty4[1]}}, {4{empty4[0]}}})
+                | (lower & ~{{4{empty4[3]}}, {4{empty4[2]}}, {4{empty4[1]}}, {4{empty4[0]}}});
+  assign empty2 = {~|nibble[13:12], ~|nibble[9:8], ~|nibble[5:4], ~|nibble[1:0]};
+  assign odd    = ~(empty2 & {nibble[14], nibble[10], nibble[6], nibble[2]} | ~empty2 & {nibble[12], nibble[8], nibble[4], nibble[0]});
+  assign group  = found[0] ? 2'd0 : found[1] ? 2'd1 : found[2] ? 2'd2 : 2'd3;
+  assign fine   = (found != '0) ? {group, empty4[group], empty2[group], odd[group]} : '0;
 
 endmodule
 
