@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test test-python test-rtl tdc sim signoff array layout flow logic-power datasheet clean
+.PHONY: all setup test test-python test-rtl tdc sim signoff array layout flow datasheet clean
 
 all: test
 
@@ -45,10 +45,6 @@ signoff: layout flow
 # the control logic through the kit's OpenROAD flow, into build/flow
 flow:
 	flow/run.sh build/flow
-
-# the power bench with the routed logic as transistors, about 100 CPU minutes at tt
-logic-power: layout flow
-	PUFTICK_LOGIC_POWER=1 signoff sim signoff/puftick.toml power --corner tt --samples 0 --out build/logic-power
 
 # datasheet tables and plots from the run folders of a whole signoff run
 SPEC ?= build/signoff/puftick/spec

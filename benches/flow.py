@@ -1,15 +1,13 @@
-"""flow bench: the control logic through the kit's OpenROAD flow, slack at slow and fast, and the counters' alignment."""
+"""flow bench: the routed control logic of make flow, slack at slow and fast, and the counters' alignment."""
 
 import json
 import math
 import os
 import re
-import subprocess
 
-from puftick_sim import COUNTER_LAG, LSB, ROOT, SimError, figure, main_guard
+from puftick_sim import COUNTER_LAG, FLOW, FLOW_DESIGN, LSB, SimError, check_flow, figure, main_guard
 
 CORNERS = ("slow", "fast")
-DESIGN = os.path.join("ihp-sg13g2", "puftick_ctrl", "base")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
 
@@ -78,20 +76,11 @@ def read(path):
         return handle.read()
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise SimError("not run by signoff: SIGNOFF_DIR is not set")
-    work = os.path.join(directory, "flow")
-    log = os.path.join(directory, "flow.log")
-    with open(log, "w") as handle:
-        result = subprocess.run([os.path.join(ROOT, "flow", "run.sh"), work], stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SimError(f"flow exited {result.returncode}, see {log}")
-
-    reports = os.path.join(work, "reports", DESIGN)
+def main(work=FLOW):
+    check_flow(os.path.join(work, "results", FLOW_DESIGN))
+    reports = os.path.join(work, "reports", FLOW_DESIGN)
     corners = {corner: read_corner(read(os.path.join(reports, f"6_corner_{corner}.rpt"))) for corner in CORNERS}
-    figure("route_violations", read_route(read(os.path.join(work, "logs", DESIGN, "5_2_route.json"))))
+    figure("route_violations", read_route(read(os.path.join(work, "logs", FLOW_DESIGN, "5_2_route.json"))))
     figure("setup_slack_ns", worst_slack(corners, "setup_slack_ns"))
     figure("hold_slack_ns", worst_slack(corners, "hold_slack_ns"))
     for corner, values in corners.items():

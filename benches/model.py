@@ -7,7 +7,7 @@ import resource
 import subprocess
 
 import measure
-from puftick_sim import ROOT, SimError
+from puftick_sim import PHASE_A, ROOT, SimError
 
 TAPS = 32
 CODES = 1024
@@ -466,6 +466,19 @@ def linearity_and_precision(directory, values, hits=DENSITY_HITS, trials=PRECISI
 
 
 # parameters from a bench's record
+
+def ideal_line(phase_error_ps):
+    """Parameters of a line of equal elements whose settled delay is one period plus phase_error_ps,
+    without jitter: the row clocks 300 ps after their event pins, tap 0's code edge 100 ps after the
+    reference pin and counter a changing PHASE_A LSB after it, as the logic expects."""
+    element = (PERIOD_PS + phase_error_ps) / TAPS
+    arrival = 300.0
+    row = [arrival + 100.0] + [element] * (TAPS - 1)
+    return {"period_ps": PERIOD_PS, "tap_start_ps": list(row), "tap_stop_ps": list(row), "arrival_start_ps": arrival,
+            "arrival_stop_ps": arrival, "clock_offset_ps": PHASE_A * LSB_PS, "phase_error_ps": phase_error_ps,
+            "loop_gain": 0.3, "preset_delay_ps": 1280.0, "window_early_ps": LSB_PS, "window_late_ps": LSB_PS,
+            "jitter_ps": 0.0, "seed": SEED}
+
 
 def reference_before(when, first=REFERENCE_EDGE_PS * 1e-12, period=PERIOD_PS * 1e-12):
     """The latest reference pin crossing at or before when, in s."""

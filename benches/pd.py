@@ -1,8 +1,8 @@
 """pd bench: the whole macro asleep with the reference running, mean supply current, with the routed logic's
 leakage in reset as transistors."""
 
-from power import LOGIC_PORTS, logic_deck, logic_netlist_file, mean_power
-from puftick_sim import Run, SimError, figure, macro_deck, main_guard, read_raw, reference_source, run_ngspice
+from puftick_sim import (LOGIC_PORTS, Run, SimError, figure, logic_deck, logic_netlist_file, macro_deck, main_guard,
+                         mean_power, read_raw, reference_source, run_ngspice)
 
 WINDOW = (10e-9, 20e-9)
 

@@ -2,41 +2,36 @@
 transistors on the same inputs."""
 
 import bisect
-import hashlib
-import os
-import sys
 
 import measure
-from puftick_sim import (ROOT, TAPS, Run, SimError, edge_source, figure, macro_deck, main_guard, read_raw,
-                         reference_source, run_ngspice)
-from tdc import pulses
-
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import logic_netlist  # noqa: E402
+from puftick_sim import (LOGIC_PORTS, TAPS, Run, SimError, edge_source, figure, logic_deck, logic_netlist_file,
+                         macro_deck, main_guard, mean_power, pulses, read_raw, reference_source, run_ngspice)
 
 RELEASE = 2e-9
-WINDOW = (110e-9, 210e-9)
-RATE_PERIOD = 100e-9
-STOP_TIME = 212e-9
 
-# the logic deck starts 20 periods into the analog record, with its own reset and lock
-SHIFT = 50e-9
+# One conversion period once locked: ready rises at 61.5 ns at tt, the window starts 2 ns ahead
+# of the one start and ends before the next would come, so it holds one conversion as the
+# 10 MHz rate repeats it.
+FIRST_START = 70.13e-9
+INTERVAL = 37.9e-9
+WINDOW = (68e-9, 168e-9)
+STOP_TIME = 170e-9
+
+# the logic deck starts 30 ns into the analog record, with its own reset and lock, and is
+# ready about 30 ns later, ahead of the start
+SHIFT = 30e-9
 LOGIC_RELEASE = 1e-9
 LOGIC_LOCK = 2e-9
-FIRST_START = 90.13e-9
 
-FLOW_RESULTS = os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "puftick_ctrl", "base")
 LOGIC_INPUTS = (["clk_logic", "pd_logic", "flag_start", "flag_stop", "lock_a", "lock_b"]
                 + [f"therm_start{k}" for k in range(TAPS)] + [f"therm_stop{k}" for k in range(TAPS)])
-LOGIC_PORTS = ["clk", "pd", "flag_start", "flag_stop", "lock_a", "lock_b"] + LOGIC_INPUTS[6:]
-LOGIC_OUTPUTS = ["rearm_start", "rearm_stop", "ready", "valid", "over"] + [f"code{k}" for k in range(10)]
 CODE = [f"v(code{k})" for k in range(10)]
 
 
 def deck(run, vvp):
     vdd = run.vdd
-    starts = [FIRST_START + n * RATE_PERIOD for n in range(2)]
-    stops = [t + 37.9e-9 for t in starts]
+    starts = [FIRST_START]
+    stops = [t + INTERVAL for t in starts]
     stimulus = [
         f"vsupply supply 0 {vdd}",
         reference_source(vdd),
@@ -47,21 +42,6 @@ def deck(run, vvp):
     saved = "v(vdd) i(vsupply) v(ready) v(valid) " + " ".join(CODE)
     saved += " " + " ".join(f"v(xtdc.{name})" for name in LOGIC_INPUTS)
     return macro_deck(run, "power", vvp, stimulus, saved, STOP_TIME)
-
-
-def mean_power(time, voltage, current, window):
-    """Time average of v * i over a window, trapezoidal on the simulator's own steps."""
-    energy = 0.0
-    for index in range(1, len(time)):
-        low, high = time[index - 1], time[index]
-        if high <= window[0] or low >= window[1]:
-            continue
-        step = min(high, window[1]) - max(low, window[0])
-        power = 0.5 * (voltage[index - 1] * current[index - 1] + voltage[index] * current[index])
-        energy += power * step
-    if time[0] > window[0] or time[-1] < window[1]:
-        raise SimError("the record does not cover the window")
-    return energy / (window[1] - window[0])
 
 
 def recorded_edges(time, values, vdd, begin):
@@ -95,57 +75,6 @@ def recorded_edges(time, values, vdd, begin):
 def pwl(name, node, points):
     text = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
     return f"{name} {node} 0 pwl({text})"
-
-
-def logic_netlist_file(run):
-    """The routed logic of `make flow`, written as transistors into this run's folder."""
-    sources = [os.path.join(FLOW_RESULTS, name) for name in ("6_final.v", "6_final.spef", "rtl.sha256")]
-    for path in sources:
-        if not os.path.isfile(path):
-            raise SimError(f"missing {path}: run make flow")
-    with open(os.path.join(ROOT, "rtl", "puftick_ctrl.sv"), "rb") as handle:
-        digest = hashlib.sha256(handle.read()).hexdigest()
-    texts = []
-    for path in sources[:2] + [run.netlist]:
-        with open(path) as handle:
-            texts.append(handle.read())
-    with open(sources[2]) as handle:
-        if handle.read().split()[:1] != [digest]:
-            raise SimError("the routed logic is not from rtl/puftick_ctrl.sv as it stands: run make flow")
-    try:
-        text, counts = logic_netlist.convert(*texts)
-    except logic_netlist.NetlistError as error:
-        raise SimError(f"logic netlist: {error}")
-    target = run.path("puftick_logic_cells.spice")
-    with open(target, "w") as handle:
-        handle.write(text)
-    figure("logic_cells", counts["cells"])
-    figure("logic_transistors", counts["transistors"])
-    return target
-
-
-def logic_deck(run, netlist, title, sources, stop, saved, step=100e-12):
-    """The routed logic alone, each input from its own source, its outputs loaded as in the macro."""
-    code = " ".join(f"code{k}" for k in range(10))
-    ports = " ".join(LOGIC_PORTS)
-    return "\n".join([
-        f"* puftick logic {title} bench",
-        f".include {run.header}",
-        f".include {run.netlist}",
-        f".include {netlist}",
-        f"vlogic vdd 0 {run.vdd}",
-        *sources,
-        f"xlogic {ports} rearm_start rearm_stop ready valid over {code} vdd 0 puftick_logic_cells",
-        *[f"cload_{name} {name} 0 5f" for name in LOGIC_OUTPUTS],
-        ".control",
-        "set num_threads=1",
-        f"save {saved}",
-        f"tran {step * 1e12:.0f}p {stop * 1e9:.3f}n",
-        f"write {run.path(title + '.raw')} {saved}",
-        ".endc",
-        ".end",
-        "",
-    ])
 
 
 def input_power(time, currents, vdd, window):
@@ -206,6 +135,7 @@ def logic_power(run, wave, netlist):
 
 def main():
     run = Run()
+    netlist = logic_netlist_file(run)
     vvp = run.compile_logic()
     run_ngspice(run, "power", deck(run, vvp))
     wave = read_raw(run.path("power.raw"))
@@ -220,13 +150,7 @@ def main():
     analog = mean_power(time, wave["v(vdd)"], current, WINDOW)
     figure("analog_power_mw", analog * 1e3)
 
-    # The routed logic as transistors costs about 65 CPU minutes over this record, so it runs
-    # only where asked (make logic-power) and the active power row is judged from that run.
-    if os.environ.get("PUFTICK_LOGIC_POWER") != "1":
-        print("not measured: logic_power_mw and active_power_mw, the logic deck runs under make logic-power",
-              file=sys.stderr)
-        return
-    logic = logic_power(run, wave, logic_netlist_file(run))
+    logic = logic_power(run, wave, netlist)
     figure("logic_power_mw", logic * 1e3)
     figure("active_power_mw", (analog + logic) * 1e3)
 

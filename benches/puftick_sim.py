@@ -1,12 +1,17 @@
 """Deck assembly, ngspice runs and raw-file reading for the command benches."""
 
 import array
+import hashlib
 import os
 import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import logic_netlist  # noqa: E402
+
 TAPS = 32
 PERIOD = 2.5e-9
 LSB = PERIOD / TAPS
@@ -201,8 +206,9 @@ def main_guard(function):
         sys.exit(1)
 
 
-def macro_deck(run, title, vvp, stimulus, saved, stop, step=20e-12):
-    """The whole macro from its pins, with the control logic through d_cosim."""
+def macro_deck(run, title, vvp, stimulus, saved, stop, step=20e-12, until=None):
+    """The whole macro from its pins, with the control logic through d_cosim. A condition in until
+    ends the run early, at the first step where it holds."""
     code = " ".join(f"code{k}" for k in range(10))
     return "\n".join([
         f"* puftick {title} bench",
@@ -218,6 +224,7 @@ def macro_deck(run, title, vvp, stimulus, saved, stop, step=20e-12):
         ".control",
         "set num_threads=1",
         f"save {saved}",
+        f"stop when {until}" if until else "",
         f"tran {step * 1e12:.0f}p {stop * 1e9:.3f}n",
         f"write {run.path(title + '.raw')} {saved}",
         ".endc",
@@ -228,3 +235,94 @@ def macro_deck(run, title, vvp, stimulus, saved, stop, step=20e-12):
 
 def reference_source(vdd):
     return f"vreference reference 0 pulse(0 {vdd} 0.95n 100p 100p 1.15n 2.5n)"
+
+
+def pulses(times, width=2e-9):
+    """Edges for pulses of a fixed width starting at the given times."""
+    edges = []
+    for t in times:
+        edges += [t, t + width]
+    return edges
+
+
+def mean_power(time, voltage, current, window):
+    """Time average of v * i over a window, trapezoidal on the simulator's own steps."""
+    energy = 0.0
+    for index in range(1, len(time)):
+        low, high = time[index - 1], time[index]
+        if high <= window[0] or low >= window[1]:
+            continue
+        step = min(high, window[1]) - max(low, window[0])
+        power = 0.5 * (voltage[index - 1] * current[index - 1] + voltage[index] * current[index])
+        energy += power * step
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise SimError("the record does not cover the window")
+    return energy / (window[1] - window[0])
+
+
+# the routed control logic, as make flow leaves it
+FLOW = os.path.join(ROOT, "build", "flow")
+FLOW_DESIGN = os.path.join("ihp-sg13g2", "puftick_ctrl", "base")
+FLOW_RESULTS = os.path.join(FLOW, "results", FLOW_DESIGN)
+LOGIC_PORTS = (["clk", "pd", "flag_start", "flag_stop", "lock_a", "lock_b"]
+               + [f"therm_start{k}" for k in range(TAPS)] + [f"therm_stop{k}" for k in range(TAPS)])
+LOGIC_OUTPUTS = ["rearm_start", "rearm_stop", "ready", "valid", "over"] + [f"code{k}" for k in range(10)]
+
+
+def check_flow(results=FLOW_RESULTS, source=os.path.join(ROOT, "rtl", "puftick_ctrl.sv")):
+    """Fails unless make flow finished on the control logic as it stands: the flow writes the RTL's
+    digest last, so a missing digest is an unfinished or failed flow and another digest a stale one."""
+    digest_file = os.path.join(results, "rtl.sha256")
+    if not os.path.isfile(digest_file):
+        raise SimError(f"missing {digest_file}: run make flow")
+    with open(source, "rb") as handle:
+        digest = hashlib.sha256(handle.read()).hexdigest()
+    with open(digest_file) as handle:
+        if handle.read().split()[:1] != [digest]:
+            raise SimError(f"the routed logic is not from {os.path.basename(source)} as it stands: run make flow")
+
+
+def logic_netlist_file(run):
+    """The routed logic of `make flow`, written as transistors into this run's folder."""
+    check_flow()
+    texts = []
+    for path in [os.path.join(FLOW_RESULTS, name) for name in ("6_final.v", "6_final.spef")] + [run.netlist]:
+        if not os.path.isfile(path):
+            raise SimError(f"missing {path}: run make flow")
+        with open(path) as handle:
+            texts.append(handle.read())
+    try:
+        text, counts = logic_netlist.convert(*texts)
+    except logic_netlist.NetlistError as error:
+        raise SimError(f"logic netlist: {error}")
+    target = run.path("puftick_logic_cells.spice")
+    with open(target, "w") as handle:
+        handle.write(text)
+    figure("logic_cells", counts["cells"])
+    figure("logic_transistors", counts["transistors"])
+    return target
+
+
+def logic_deck(run, netlist, title, sources, stop, saved, step=100e-12):
+    """The routed logic alone, each input from its own source, its outputs loaded as in the macro."""
+    code = " ".join(f"code{k}" for k in range(10))
+    ports = " ".join(LOGIC_PORTS)
+    return "\n".join([
+        f"* puftick logic {title} bench",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {netlist}",
+        f"vlogic vdd 0 {run.vdd}",
+        *sources,
+        f"xlogic {ports} rearm_start rearm_stop ready valid over {code} vdd 0 puftick_logic_cells",
+        *[f"cload_{name} {name} 0 5f" for name in LOGIC_OUTPUTS],
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        f"stop when {until}" if until else "",
+        f"tran {step * 1e12:.0f}p {stop * 1e9:.3f}n",
+        f"write {run.path(title + '.raw')} {saved}",
+        ".endc",
+        ".end",
+        "",
+    ])

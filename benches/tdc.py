@@ -5,26 +5,33 @@ import sys
 import measure
 import model
 from jitter import element_jitter
-from puftick_sim import (COUNTER_LAG, LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, macro_deck, main_guard,
+from puftick_sim import (COUNTER_LAG, LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, macro_deck, main_guard, pulses,
                          read_raw, reference_source, run_ngspice)
 
 RELEASE = 2e-9
 EARLY_START = 30.37e-9
-STOP_TIME = 261e-9
 
-# ready rises by 114 ns at every corner, and a channel takes 12.2 ns to re-arm
-LONE_STOP = 115.41e-9
-MAIN_START = 127.53e-9
+# The conversions follow the first reference edge after ready, which rises 57 to 90 ns after
+# release over the corners, so a corner that wakes early ends early. Each time below is taken
+# from that edge, and a channel takes 12.2 ns to re-arm.
+LONE_STOP = 1.91e-9
+MAIN_START = 14.03e-9
 MAIN_INTERVALS = [0.7e-9 + 13.1e-9 * k for k in range(7)]
 
 # the second start sits just ahead of a reference edge, so its stop lands near tap 31
-SECOND_START = 215.94e-9
+SECOND_START = 102.44e-9
 SECOND_INTERVALS = [5.0e-9]
 
 # supply step while locked, then two more stops on the second start
-STEP_TIME = 222.0e-9
+STEP_TIME = 108.5e-9
 STEP = 0.05
 STEP_INTERVALS = [17.6e-9, 30.2e-9]
+
+# the last code has left the logic and been read
+END = 147.5e-9
+
+# a record whose ready never rises stops here
+LIMIT = 320e-9
 
 # a code leaves the logic 7.5 to 12.7 ns after its stop
 LATENCY = 7e-9
@@ -40,39 +47,77 @@ CLOCK = "v(xtdc.clk_logic)"
 MODEL_PERIODS = 4
 
 
-def schedule():
-    starts = [EARLY_START, MAIN_START, SECOND_START]
-    stops = [LONE_STOP]
+def schedule(origin=0.0):
+    """Starts, stops and the conversions' (start, stop) pairs, after the origin but the early start."""
+    main = origin + MAIN_START
+    second = origin + SECOND_START
+    starts = [EARLY_START, main, second]
+    stops = [origin + LONE_STOP]
     conversions = []
-    for start, intervals in ((MAIN_START, MAIN_INTERVALS), (SECOND_START, SECOND_INTERVALS + STEP_INTERVALS)):
+    for start, intervals in ((main, MAIN_INTERVALS), (second, SECOND_INTERVALS + STEP_INTERVALS)):
         for interval in intervals:
             stops.append(start + interval)
             conversions.append((start, start + interval))
     return starts, stops, conversions
 
 
-def pulses(times, width=2e-9):
-    """Edges for pulses of a fixed width starting at the given times."""
-    edges = []
+def elapsed_pwl(times, vdd, edge=100e-12):
+    """B-source pwl of the elapsed node (1 V a nanosecond from the origin): pulses rising at each time.
+    A B-source pwl carries its end segments' slopes on beyond its points, so flat points close both ends."""
+    points = [(-1e-9, 0.0)]
     for t in times:
-        edges += [t, t + width]
-    return edges
+        points += [(t - edge / 2, 0.0), (t + edge / 2, vdd), (t + 2e-9 - edge / 2, vdd), (t + 2e-9 + edge / 2, 0.0)]
+    points.append((LIMIT, 0.0))
+    return "pwl(v(elapsed), " + ", ".join(f"{t * 1e9:.4f}, {v:.4f}" for t, v in points) + ")"
+
+
+def origin_stimulus(vdd):
+    """The elapsed node: ready sampled at each rising reference pin edge, and once set, 1 V a
+    nanosecond into 1 nF. The bridge sees the edge at the simulator's next step, up to one step
+    late, so the analysis takes the origin from the ramp itself."""
+    half = f"{vdd / 2:.4f}"
+    return [
+        "abridge_origin [ready reference] [ready_d reference_d] bridge_origin",
+        "aorigin ready_d reference_d null null origin_d origin_b flop_origin",
+        "adac_origin [origin_d] [origin] bridge_dac_origin",
+        f".model bridge_origin adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
+        ".model flop_origin d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+        ".model bridge_dac_origin dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
+        "belapsed 0 elapsed i = v(origin) > 0.5 ? 1 : 0",
+        "celapsed elapsed 0 1n",
+    ]
 
 
 def deck(run, vvp):
     vdd = run.vdd
-    starts, stops, _ = schedule()
+    _, stops, conversions = schedule()
+    starts = [MAIN_START, SECOND_START]
     saved = (f"v(ready) v(valid) v(over) {' '.join(f'v(code{k})' for k in range(10))} "
              f"{' '.join(TAP0)} v(xtdc.xcore.row_start) v(xtdc.xcore.row_stop) v(xtdc.xcore.vctrl) "
-             f"{' '.join(LINE_IN)} {' '.join(' '.join(pair) for pair in TAPS_AFTER)} {CLOCK}")
+             f"{' '.join(LINE_IN)} {' '.join(' '.join(pair) for pair in TAPS_AFTER)} {CLOCK} v(elapsed)")
     stimulus = [
-        f"vsupply supply 0 pwl(0 {vdd} {STEP_TIME * 1e9:.3f}n {vdd} {STEP_TIME * 1e9 + 1:.3f}n {vdd + STEP})",
+        *origin_stimulus(vdd),
+        f"bsupply supply 0 v = {vdd} + {STEP} * pwl(v(elapsed), -1, 0, {STEP_TIME * 1e9:.3f}, 0, "
+        f"{STEP_TIME * 1e9 + 1:.3f}, 1, {LIMIT * 1e9:.0f}, 1)",
         reference_source(vdd),
         edge_source("vpd", "pd_source", [RELEASE], vdd, start_high=True),
-        edge_source("vstart", "start_source", pulses(starts), vdd),
-        edge_source("vstop", "stop_source", pulses(stops), vdd),
+        edge_source("vearly", "early_start", pulses([EARLY_START]), vdd),
+        f"bstart start_source 0 v = v(early_start) + {elapsed_pwl(starts, vdd)}",
+        f"bstop stop_source 0 v = {elapsed_pwl(stops, vdd)}",
     ]
-    return macro_deck(run, "tdc", vvp, stimulus, saved, STOP_TIME)
+    return macro_deck(run, "tdc", vvp, stimulus, saved, LIMIT, until=f"v(elapsed) > {END * 1e9:.3f}")
+
+
+def schedule_origin(time, elapsed):
+    """The origin of the conversions in the record, from the elapsed node's ramp, and the check that
+    the record reaches its end."""
+    rise = measure.crossings(time, elapsed, level=1.0)
+    if not rise:
+        raise SimError(f"the conversions never started, the record ends at {time[-1] * 1e9:.1f} ns")
+    origin = rise[0] - 1e-9
+    if time[-1] < origin + END - 0.1e-9:
+        raise SimError(f"the record ends at {time[-1] * 1e9:.1f} ns, before its last code")
+    return origin
 
 
 def aperture_deck(run, vctrl):
@@ -164,7 +209,6 @@ def main():
     time = wave["time"]
     vdd = run.vdd
     half = vdd / 2
-    starts, stops, conversions = schedule()
     errors = 0
 
     # wake-up
@@ -174,6 +218,10 @@ def main():
     figure("wake_ns", (ready[0] - RELEASE) * 1e9)
     if len(ready) != 1:
         errors += len(ready) - 1
+    origin = schedule_origin(time, wave["v(elapsed)"])
+    starts, stops, conversions = schedule(origin)
+    main_start = starts[1]
+    lone_stop = stops[0]
 
     # insertion of each row, from its event pin to its row clock
     insertion = []
@@ -188,10 +236,10 @@ def main():
 
     # code edge of the converter: tap 0 rising, seen through a latch's aperture and the mean insertion
     tap0 = measure.crossings(time, measure.difference(wave[TAP0[0]], wave[TAP0[1]]), band=0.2 * vdd, after=RELEASE)
-    reference = [t for t in tap0 if t < MAIN_START]
+    reference = [t for t in tap0 if t < main_start]
     if not reference:
         raise SimError("no tap 0 edge before the first conversion")
-    vctrl = measure.level_at(time, wave["v(xtdc.xcore.vctrl)"], MAIN_START)
+    vctrl = measure.level_at(time, wave["v(xtdc.xcore.vctrl)"], main_start)
     aperture = latch_aperture(run, vctrl)
     figure("aperture_ps", aperture * 1e12)
     zero = measure.code_zero(reference[-1], aperture, insertion)
@@ -213,7 +261,7 @@ def main():
 
     results = []
     transistor_codes = []
-    errors += len([c for c in codes if owner(c[0]) in (None, LONE_STOP)])
+    errors += len([c for c in codes if owner(c[0]) in (None, lone_stop)])
     for index, (start, stop) in enumerate(conversions):
         found = [c for c in codes if owner(c[0]) == stop]
         ideal = measure.ideal_code(start, stop, zero, LSB)
@@ -248,25 +296,27 @@ def main():
     # A failure here leaves the agreement row unmeasured, and so failed, but keeps the
     # transistor figures above, which do not depend on it.
     try:
-        model_agreement(run, wave, insertion, aperture, vctrl, starts, stops, conversions, transistor_codes)
+        model_agreement(run, wave, insertion, aperture, vctrl, origin, conversions, transistor_codes)
     except (SimError, measure.MeasureError) as error:
         print(f"not measured: model_agreement_lsb: {error}", file=sys.stderr)
 
 
-def model_agreement(run, wave, insertion, aperture, vctrl, starts, stops, conversions, transistor_codes):
-    parameters = model_parameters(run, wave, insertion, aperture, vctrl)
+def model_agreement(run, wave, insertion, aperture, vctrl, origin, conversions, transistor_codes):
+    """The model on the same schedule: the early start in pin time, then every event from the
+    reference edge that the model's bench takes after its own ready, as the record's follow its
+    first reference edge after ready."""
+    parameters = model_parameters(run, wave, insertion, aperture, vctrl, conversions[0][0])
     if parameters is None:
         return
-    events = [(RELEASE * 1e12, "release")]
+    # the record's origin lies a few ps past its reference edge, and the model's events keep that
+    late = origin - model.reference_before(origin)
+    _, stops, _ = schedule(late)
+    starts = [late + MAIN_START, late + SECOND_START]
+    events = [(RELEASE * 1e12, "release"), (EARLY_START * 1e12, "start"), ((EARLY_START + 2e-9) * 1e12, "ready")]
     events += sorted([(t * 1e12, "start") for t in starts] + [(t * 1e12, "stop") for t in stops])
-    events.append((STOP_TIME * 1e12, "end"))
+    events.append(((late + END) * 1e12, "end"))
     record = model.run_model(run.directory, "model", parameters, events)
-    model_codes = []
-    for start, stop in conversions:
-        found = [code for t, code, _ in record.codes if measure.owner(t * 1e-12, stops, LATENCY) == stop]
-        if len(found) != 1:
-            raise model.ModelError(f"the model gave {len(found)} codes for the stop at {stop * 1e9:.2f} ns")
-        model_codes.append(found[0])
+    model_codes = [code for code, _ in model.pair_in_order(record, len(conversions))]
     print("model codes: " + " ".join(str(c) for c in model_codes), file=sys.stderr)
     if None in transistor_codes:
         print("model_agreement_lsb: a conversion has no transistor code", file=sys.stderr)
@@ -274,7 +324,7 @@ def model_agreement(run, wave, insertion, aperture, vctrl, starts, stops, conver
     figure("model_agreement_lsb", model.agreement(model_codes, transistor_codes))
 
 
-def model_parameters(run, wave, insertion, aperture, vctrl):
+def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
     """The model's parameters from this record: locked taps ahead of the main start, the loop
     from release, the latch aperture and row insertions already measured, and the element's
     jitter. The lock windows are not in this record, so each is one element."""
@@ -288,7 +338,7 @@ def model_parameters(run, wave, insertion, aperture, vctrl):
     line_in = edges(LINE_IN)
     taps = [edges(TAP0)] + [edges(pair) for pair in TAPS_AFTER]
     errors = measure.phase_errors(line_in, taps[-1], PERIOD)
-    pairs = [(t, e) for t, e in zip(line_in, errors) if t < MAIN_START - PERIOD]
+    pairs = [(t, e) for t, e in zip(line_in, errors) if t < main_start - PERIOD]
     if len(pairs) < MODEL_PERIODS + 2:
         raise SimError("too few line edges ahead of the main start")
     locked = pairs[-MODEL_PERIODS:]
@@ -319,7 +369,7 @@ def model_parameters(run, wave, insertion, aperture, vctrl):
                                                                                        [aperture] * TAPS)
     clock = measure.crossings(time, wave[CLOCK], level=vdd / 2, band=0.1 * vdd, after=locked[0][0])
     # the logic boundary hands the clock to the logic a counter lag late, as the routed logic does
-    parameters["clock_offset_ps"] = (model.clock_offset([t for t in clock if t < MAIN_START], parameters["tap_start_ps"][0])
+    parameters["clock_offset_ps"] = (model.clock_offset([t for t in clock if t < main_start], parameters["tap_start_ps"][0])
                                      + COUNTER_LAG * 1e12)
     return parameters
 

@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import sys
@@ -199,3 +200,35 @@ def test_input_charge_counts_the_charging_side_only():
     charging = [-1e-3] * 11
     discharging = [1e-3] * 11
     assert power.input_power(time, [charging, discharging], 1.2, (0.0, 10e-9)) == pytest.approx(1.2e-3)
+
+
+# results of make flow
+
+def flow_results(tmp_path, digest):
+    results = tmp_path / "results" / puftick_sim.FLOW_DESIGN
+    results.mkdir(parents=True)
+    source = tmp_path / "puftick_ctrl.sv"
+    source.write_text("module puftick_ctrl; endmodule\n")
+    if digest is not None:
+        (results / "rtl.sha256").write_text(f"{digest}  {source}\n")
+    return str(results), str(source)
+
+
+def test_current_flow_results_pass(tmp_path):
+    digest = hashlib.sha256(b"module puftick_ctrl; endmodule\n").hexdigest()
+    puftick_sim.check_flow(*flow_results(tmp_path, digest))
+
+
+def test_stale_flow_results_fail(tmp_path):
+    with pytest.raises(SimError, match="as it stands"):
+        puftick_sim.check_flow(*flow_results(tmp_path, "0" * 64))
+
+
+def test_unfinished_flow_results_fail(tmp_path):
+    with pytest.raises(SimError, match="missing"):
+        puftick_sim.check_flow(*flow_results(tmp_path, None))
+
+
+def test_flow_bench_fails_without_results(tmp_path):
+    with pytest.raises(SimError, match="missing"):
+        flow.main(str(tmp_path))

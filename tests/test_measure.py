@@ -371,6 +371,10 @@ def test_bad_raw_files_fail(name):
         puftick_sim.read_raw(os.path.join(CASES, name))
 
 
+def test_pulses_pair_each_rise_with_its_fall():
+    assert puftick_sim.pulses([1e-9, 5e-9], width=1e-9) == pytest.approx([1e-9, 2e-9, 5e-9, 6e-9])
+
+
 def test_edge_source_centres_its_edges():
     line = puftick_sim.edge_source("vin", "in", [1e-9], 1.2)
     assert "950.000p 0.0000" in line and "1050.000p 1.2000" in line
@@ -379,22 +383,19 @@ def test_edge_source_centres_its_edges():
 # supply power
 
 def test_mean_power_of_a_constant_load():
-    import power
     time = [0.0, 1e-9, 2e-9, 3e-9]
-    assert power.mean_power(time, [1.2] * 4, [1e-3] * 4, (0.5e-9, 2.5e-9)) == pytest.approx(1.2e-3)
+    assert puftick_sim.mean_power(time, [1.2] * 4, [1e-3] * 4, (0.5e-9, 2.5e-9)) == pytest.approx(1.2e-3)
 
 
 def test_mean_power_of_a_ramp_weights_by_time():
-    import power
     time = [0.0, 1e-9, 4e-9]
     current = [0.0, 1e-3, 1e-3]
-    assert power.mean_power(time, [1.0] * 3, current, (0.0, 4e-9)) == pytest.approx((0.5e-12 + 3e-12) / 4e-9)
+    assert puftick_sim.mean_power(time, [1.0] * 3, current, (0.0, 4e-9)) == pytest.approx((0.5e-12 + 3e-12) / 4e-9)
 
 
 def test_mean_power_needs_the_whole_window():
-    import power
     with pytest.raises(puftick_sim.SimError):
-        power.mean_power([0.0, 1e-9], [1.0, 1.0], [1.0, 1.0], (0.0, 2e-9))
+        puftick_sim.mean_power([0.0, 1e-9], [1.0, 1.0], [1.0, 1.0], (0.0, 2e-9))
 
 
 # valid pulses and their stops
@@ -411,3 +412,81 @@ def test_stops_in_either_order():
 
 def test_a_valid_before_any_stop_has_no_owner():
     assert measure.owner(105e-9, [100e-9], 7e-9) is None
+
+
+# the dll bench's line search and sample record
+
+def test_secant_steps_to_the_root_of_a_line():
+    import dll
+    # inverse delay error falling 1e9 per volt through zero at 0.58 V
+    points = [(0.60, -0.02e9), (0.62, -0.04e9)]
+    assert dll.secant(points) == pytest.approx(0.58)
+    assert dll.secant(list(reversed(points))) == pytest.approx(0.58)
+
+
+def test_secant_holds_its_step_either_way():
+    import dll
+    assert dll.secant([(0.76, -0.5e9), (0.66, -0.4e9)]) == pytest.approx(0.60)
+    assert dll.secant([(0.50, 0.5e9), (0.56, 0.4e9)]) == pytest.approx(0.62)
+
+
+def test_secant_keeps_a_flat_pair():
+    import dll
+    assert dll.secant([(0.76, 1.0), (0.66, 1.0)]) == pytest.approx(0.66)
+
+
+def test_sample_record_moves_by_whole_periods():
+    import dll
+    corner, sample = dll.Timing(False), dll.Timing(True)
+    for name in ("measure_end", "start_event", "stop_event", "stop_time"):
+        shift = (getattr(corner, name) - getattr(sample, name)) / PERIOD
+        assert shift == pytest.approx(round(shift)) and shift > 20
+    assert sample.release < sample.measure_end - 24 * PERIOD
+    assert corner.stop_time > corner.stop_event
+
+
+# the tdc bench's schedule from its origin
+
+def test_schedule_follows_its_origin_but_the_early_start():
+    import tdc
+    base = tdc.schedule(0.0)
+    moved = tdc.schedule(50e-9)
+    assert moved[0][0] == base[0][0] == tdc.EARLY_START
+    assert moved[0][1:] == pytest.approx([t + 50e-9 for t in base[0][1:]])
+    assert moved[1] == pytest.approx([t + 50e-9 for t in base[1]])
+    assert len(base[2]) == 10 and [stop - start for start, stop in base[2][:7]] == pytest.approx(tdc.MAIN_INTERVALS)
+
+
+def test_schedule_keeps_the_channels_apart():
+    import tdc
+    starts, stops, _ = tdc.schedule(0.0)
+    assert all(b - a >= 12.2e-9 for a, b in zip(stops, stops[1:]))
+    assert starts[1] - stops[0] > 12.0e-9
+    assert tdc.END > stops[-1] + 12.7e-9 + PERIOD / 2
+
+
+def test_elapsed_pwl_centres_its_pulses():
+    import tdc
+    text = tdc.elapsed_pwl([10e-9], 1.2)
+    assert text.startswith("pwl(v(elapsed), ")
+    values = [float(v) for v in text[len("pwl(v(elapsed), "):-1].split(",")]
+    assert values[2:-2] == pytest.approx([9.95, 0.0, 10.05, 1.2, 11.95, 1.2, 12.05, 0.0])
+    # flat at both ends, where a B-source pwl would carry on its end slopes
+    assert values[1] == values[3] == values[-1] == 0.0 and values[0] < 0 < 12.05 < values[-2]
+
+
+def test_schedule_origin_from_the_ramp():
+    import tdc
+    time = [n * 1e-9 for n in range(300)]
+    elapsed = [max(0.0, t - 70.25e-9) * 1e9 for t in time]
+    assert tdc.schedule_origin(time, elapsed) == pytest.approx(70.25e-9)
+
+
+def test_schedule_origin_fails_without_ready_or_when_cut_short():
+    import tdc
+    time = [n * 1e-9 for n in range(300)]
+    with pytest.raises(puftick_sim.SimError):
+        tdc.schedule_origin(time, [0.0] * len(time))
+    short = [n * 1e-9 for n in range(150)]
+    with pytest.raises(puftick_sim.SimError):
+        tdc.schedule_origin(short, [max(0.0, t - 70.25e-9) * 1e9 for t in short])
