@@ -25,9 +25,11 @@ ROW_CLOCK_SPAN = 1.2e-9
 
 # A mismatch sample starts awake, from its operating point at the control that a line-only
 # search finds for it, so its record holds the settling and not the acquisition, which the
-# corner runs show. Released from power-down instead, its bias and dump node took 30 ns to
-# recover and threw the line 500 ps off. It keeps 15 periods of settling ahead of its 10
-# measured ones, and the events move with them by whole periods.
+# corner runs show. Released from power-down instead, its dump node swung by 250 mV and its
+# error still drifted by 2 ps over the measured cycles. The empty line's first comparison
+# pumps the control up by 60 mV, and the error is back within 0.3 ps of settled after 14
+# periods, so 15 periods of settling precede the 10 measured ones. The events move with them
+# by whole periods.
 SAMPLE_SHIFT = 27 * PERIOD
 SEARCH_CONTROLS = (0.76, 0.66)
 SEARCH_RUNS = 3

@@ -17,8 +17,8 @@ INTERVAL = 37.9e-9
 WINDOW = (68e-9, 168e-9)
 STOP_TIME = 170e-9
 
-# the logic deck starts 30 ns into the analog record, with its own reset and lock, and is
-# ready about 30 ns later, ahead of the start
+# the logic deck starts 30 ns into the analog record, with its own reset and lock, and must be
+# ready by the start 40 ns into it
 SHIFT = 30e-9
 LOGIC_RELEASE = 1e-9
 LOGIC_LOCK = 2e-9

@@ -319,7 +319,6 @@ def logic_deck(run, netlist, title, sources, stop, saved, step=100e-12):
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"stop when {until}" if until else "",
         f"tran {step * 1e12:.0f}p {stop * 1e9:.3f}n",
         f"write {run.path(title + '.raw')} {saved}",
         ".endc",

@@ -490,3 +490,35 @@ def test_schedule_origin_fails_without_ready_or_when_cut_short():
     short = [n * 1e-9 for n in range(150)]
     with pytest.raises(puftick_sim.SimError):
         tdc.schedule_origin(short, [max(0.0, t - 70.25e-9) * 1e9 for t in short])
+
+
+# deck text
+
+class DeckRun:
+    header = "header.spice"
+    netlist = "cells.spice"
+    vdd = 1.2
+
+    def includes(self, *cells):
+        return "\n".join([f".include {self.header}", f".include {self.netlist}"] + [f"* {c}" for c in cells])
+
+    def logic_subckt(self, vvp):
+        return ".subckt puftick_logic\n.ends"
+
+    def path(self, name):
+        return name
+
+
+def test_logic_deck_runs_its_whole_stop():
+    text = puftick_sim.logic_deck(DeckRun(), "logic.spice", "logic_power", ["v_clk clk 0 0"], 140e-9, "i(vlogic)")
+    assert "tran 100p 140.000n" in text and "stop when" not in text
+    assert ".include logic.spice" in text and "xlogic clk pd " in text
+
+
+def test_macro_deck_stops_only_where_asked():
+    run = DeckRun()
+    plain = puftick_sim.macro_deck(run, "pd", "ctrl.vvp", [], "v(vdd)", 20e-9)
+    early = puftick_sim.macro_deck(run, "tdc", "ctrl.vvp", [], "v(vdd)", 320e-9, until="v(elapsed) > 147.500")
+    assert "stop when" not in plain and "tran 20p 20.000n" in plain
+    lines = early.splitlines()
+    assert lines.index("stop when v(elapsed) > 147.500") == lines.index("tran 20p 320.000n") - 1
