@@ -33,7 +33,7 @@ ROW_CLOCK_SPAN = 1.2e-9
 SAMPLE_SHIFT = 27 * PERIOD
 SEARCH_CONTROLS = (0.76, 0.66)
 SEARCH_RUNS = 3
-SEARCH_STOP = 5.5e-9
+SEARCH_STOP = 4.5e-9
 
 # rms decision offset of one latch, the latch_offset row's limit
 # It is drawn for each latch of a mismatch sample, never simulated in this bench.
