@@ -9,8 +9,9 @@ from puftick_sim import PERIOD, Run, SimError, figure, main_guard, run_ngspice
 # feedback skews either side of zero for the charge's slope, in ps
 SKEW = 20.0
 
-# The circuit starts awake from its operating point, so the dump node starts settled; the
-# charge per cycle settles within 0.2% by the sixth cycle, past the start-up hold's first pulses.
+# The circuit starts awake from its operating point, so the dump node starts settled. Released
+# from power-down instead, it had not settled in three cycles. From the sixth cycle on the charge
+# per cycle stays within 0.2% of its later value (tt).
 SETTLE_CYCLES = 6
 AVERAGED_CYCLES = 3
 
@@ -52,6 +53,7 @@ def deck(run):
         "cupb upb 0 1f",
         "cdn dn 0 1f",
         "cdnb dnb 0 1f",
+        "* lock outputs into logic inputs",
         "xla lta lock_a vdd 0 sg13g2_inv_1",
         "xlb ltb lock_b vdd 0 sg13g2_inv_1",
         "",
