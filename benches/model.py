@@ -64,6 +64,14 @@ module puftick_model_bench;
     end
   end
 
+  // the control logic's ports as a VCD file, for the routed logic's power deck
+  string dump;
+  initial
+    if ($value$plusargs("vcd=%%s", dump)) begin
+      $dumpfile(dump);
+      $dumpvars(1, model.control);
+    end
+
   always @(posedge ready)
     $display("ready %%.3f", $realtime);
 
@@ -213,6 +221,8 @@ def parse_output(text):
         if not words:
             continue
         try:
+            if line.startswith("VCD info: dumpfile "):
+                continue
             if words[0] == "model:":
                 record.notes.append(line.strip())
             elif words[0] == "ready" and len(words) == 2:
@@ -235,7 +245,7 @@ def parse_output(text):
     return record
 
 
-def run_model(directory, name, values, events, vvp=None):
+def run_model(directory, name, values, events, vvp=None, arguments=()):
     """Writes the parameters and events of one run into directory, runs the model and reads it."""
     if vvp is None:
         vvp = compile_model(directory)
@@ -248,7 +258,7 @@ def run_model(directory, name, values, events, vvp=None):
         for when, kind in events:
             handle.write(f"{when:.3f} {kind}\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["vvp", "-n", vvp, f"+params={parameters}", f"+events={stimulus}"],
+    result = subprocess.run(["vvp", "-n", vvp, f"+params={parameters}", f"+events={stimulus}", *arguments],
                             capture_output=True, text=True, cwd=directory)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:

@@ -1,11 +1,13 @@
-"""power bench: the whole macro locked and converting at 10 MHz, mean supply power, then the routed logic as
-transistors on the same inputs."""
+"""power bench: the whole macro locked and converting at 10 MHz, mean supply power, and the routed logic as
+transistors on the same stimulus."""
 
-import bisect
+import concurrent.futures
 
 import measure
+import model
 from puftick_sim import (LOGIC_PORTS, TAPS, Run, SimError, edge_source, figure, logic_deck, logic_netlist_file,
-                         macro_deck, main_guard, mean_power, pulses, read_raw, reference_source, run_ngspice)
+                         macro_deck, main_guard, mean_power, pulses, read_raw, read_vcd, reference_source,
+                         run_ngspice)
 
 RELEASE = 2e-9
 
@@ -17,14 +19,13 @@ INTERVAL = 37.9e-9
 WINDOW = (68e-9, 168e-9)
 STOP_TIME = 170e-9
 
-# the logic deck starts 30 ns into the analog record, with its own reset and lock, and must be
+# the logic deck starts 30 ns into the model's record, with its own reset and lock, and must be
 # ready by the start 40 ns into it
 SHIFT = 30e-9
 LOGIC_RELEASE = 1e-9
 LOGIC_LOCK = 2e-9
+LOGIC_EDGE = 50e-12
 
-LOGIC_INPUTS = (["clk_logic", "pd_logic", "flag_start", "flag_stop", "lock_a", "lock_b"]
-                + [f"therm_start{k}" for k in range(TAPS)] + [f"therm_stop{k}" for k in range(TAPS)])
 CODE = [f"v(code{k})" for k in range(10)]
 
 
@@ -39,37 +40,8 @@ def deck(run, vvp):
         edge_source("vstart", "start_source", pulses(starts), vdd),
         edge_source("vstop", "stop_source", pulses(stops), vdd),
     ]
-    saved = "v(vdd) i(vsupply) v(ready) v(valid) " + " ".join(CODE)
-    saved += " " + " ".join(f"v(xtdc.{name})" for name in LOGIC_INPUTS)
+    saved = "v(vdd) i(vsupply) v(ready) v(valid)"
     return macro_deck(run, "power", vvp, stimulus, saved, STOP_TIME)
-
-
-def recorded_edges(time, values, vdd, begin):
-    """PWL points of a recorded logic input from begin on, each edge placed and sloped as recorded
-    (its 10 to 90% span stretched to the rails)."""
-    half, band = vdd / 2, 0.1 * vdd
-    edges = sorted([(t, True) for t in measure.crossings(time, values, level=half, band=band)]
-                   + [(t, False) for t in measure.crossings(time, values, level=half, rising=False, band=band)])
-    level = vdd if measure.level_at(time, values, begin) > half else 0.0
-    points = [(0.0, level)]
-    for crossing, rising in edges:
-        if crossing <= begin:
-            continue
-        if rising != (level == 0.0):
-            raise SimError(f"two like edges in a row at {crossing * 1e9:.3f} ns")
-        index = bisect.bisect_right(time, crossing) - 1
-        start, end = index, index + 1
-        while start > 0 and (values[start] > 0.1 * vdd if rising else values[start] < 0.9 * vdd):
-            start -= 1
-        while end < len(time) - 1 and (values[end] < 0.9 * vdd if rising else values[end] > 0.1 * vdd):
-            end += 1
-        span = max(time[end] - time[start], 10e-12)
-        first = time[start] - 0.125 * span - begin
-        if first <= points[-1][0]:
-            raise SimError(f"the edge at {crossing * 1e9:.3f} ns overlaps the one before")
-        level = vdd if rising else 0.0
-        points += [(first, vdd - level), (time[end] + 0.125 * span - begin, level)]
-    return points
 
 
 def pwl(name, node, points):
@@ -94,18 +66,66 @@ def code_at(time, wave, moment, vdd):
         raise SimError(f"code at {moment * 1e9:.2f} ns: {error}")
 
 
-def logic_power(run, wave, netlist):
-    """Mean supply power of the routed logic over the window, on the analog run's recorded inputs."""
+def model_inputs(run):
+    """The logic's ports in a model run of the analog deck's stimulus on an ideal line, as value changes,
+    and the model's codes."""
+    ps = 1e12
+    events = [(RELEASE * ps, "release"), (FIRST_START * ps, "start"), ((FIRST_START + INTERVAL) * ps, "stop"),
+              (STOP_TIME * ps, "end")]
+    dump = run.path("logic_inputs.vcd")
+    record = model.run_model(run.directory, "logic_inputs", model.ideal_line(0.0), events,
+                             arguments=[f"+vcd={dump}"])
+    names = ["clk", "flag_start", "flag_stop", "therm_start", "therm_stop"]
+    changes = read_vcd(dump, names)
+    for row in ("therm_start", "therm_stop"):
+        words = changes.pop(row)
+        for k in range(TAPS):
+            changes[f"{row}{k}"] = [(t, bit_of(word, k)) for t, word in words]
+    return changes, [(t / ps, code) for t, code, _ in record.codes]
+
+
+def bit_of(word, k):
+    """Bit k of a VCD vector value, whose leading zeros may be left out."""
+    if len(word) > TAPS:
+        raise SimError(f"a {len(word)}-bit word on a {TAPS}-bit port")
+    word = word.rjust(TAPS, "0" if word[0] == "1" else word[0])
+    return word[TAPS - 1 - k]
+
+
+def shifted_edges(changes, vdd, begin):
+    """PWL points of a logic input from begin on, each change an edge of LOGIC_EDGE centred on its time."""
+    level = None
+    for when, value in changes:
+        if when <= begin:
+            level = value
+    if level not in ("0", "1"):
+        raise SimError(f"input {level} at the logic deck's start")
+    points = [(0.0, vdd * int(level))]
+    for when, value in changes:
+        if when <= begin or value == level:
+            continue
+        if value not in ("0", "1"):
+            raise SimError(f"input {value} at {when * 1e9:.3f} ns")
+        first = when - begin - LOGIC_EDGE / 2
+        if first <= points[-1][0]:
+            raise SimError(f"the edge at {when * 1e9:.3f} ns overlaps the one before")
+        points += [(first, vdd * int(level)), (first + LOGIC_EDGE, vdd * int(value))]
+        level = value
+    return points
+
+
+def logic_power(run, netlist):
+    """Mean supply power of the routed logic over the window, on the model's record of its inputs."""
     vdd = run.vdd
-    time = wave["time"]
+    changes, model_codes = model_inputs(run)
     sources = []
-    for name, port in zip(LOGIC_INPUTS, LOGIC_PORTS):
+    for port in LOGIC_PORTS:
         if port == "pd":
             points = [(0.0, vdd), (LOGIC_RELEASE - 50e-12, vdd), (LOGIC_RELEASE + 50e-12, 0.0)]
         elif port in ("lock_a", "lock_b"):
             points = [(0.0, 0.0), (LOGIC_LOCK - 50e-12, 0.0), (LOGIC_LOCK + 50e-12, vdd)]
         else:
-            points = recorded_edges(time, wave[f"v(xtdc.{name})"], vdd, SHIFT)
+            points = shifted_edges(changes[port], vdd, SHIFT)
         sources.append(pwl(f"v_{port}", port, points))
     window = (WINDOW[0] - SHIFT, WINDOW[1] - SHIFT)
     currents = " ".join(f"i(v_{port})" for port in LOGIC_PORTS)
@@ -117,26 +137,21 @@ def logic_power(run, wave, netlist):
     ready = measure.crossings(logic_time, logic["v(ready)"], level=vdd / 2)
     if not ready or ready[0] > FIRST_START - SHIFT:
         raise SimError("the transistor logic is not ready before the first start")
-    expected = [t for t in measure.crossings(time, wave["v(valid)"], level=vdd / 2) if t > SHIFT]
+    expected = [code for t, code in model_codes if t > SHIFT]
     found = measure.crossings(logic_time, logic["v(valid)"], level=vdd / 2)
     if len(found) != len(expected) or not found:
-        raise SimError(f"the transistor logic gave {len(found)} valid pulses, the analog run {len(expected)}")
-    for analog_valid, logic_valid in zip(expected, found):
-        analog_code = code_at(time, wave, analog_valid + 1.25e-9, vdd)
+        raise SimError(f"the transistor logic gave {len(found)} valid pulses, the model {len(expected)}")
+    for model_code, logic_valid in zip(expected, found):
         logic_code = code_at(logic_time, logic, logic_valid + 1.25e-9, vdd)
-        if analog_code != logic_code:
-            raise SimError(f"the transistor logic coded {logic_code}, the analog run {analog_code}")
+        if model_code != logic_code:
+            raise SimError(f"the transistor logic coded {logic_code}, the model {model_code}")
     current = [-i for i in logic["i(vlogic)"]]
     supply = mean_power(logic_time, [vdd] * len(logic_time), current, window)
     inputs = input_power(logic_time, [logic[f"i(v_{port})"] for port in LOGIC_PORTS], vdd, window)
-    figure("logic_input_power_mw", inputs * 1e3)
-    return supply + inputs
+    return supply, inputs
 
 
-def main():
-    run = Run()
-    netlist = logic_netlist_file(run)
-    vvp = run.compile_logic()
+def analog_power(run, vvp):
     run_ngspice(run, "power", deck(run, vvp))
     wave = read_raw(run.path("power.raw"))
     time = wave["time"]
@@ -147,12 +162,26 @@ def main():
     if len(valid) != 1:
         raise SimError(f"{len(valid)} conversions in the power window, one expected")
     current = [-i for i in wave["i(vsupply)"]]
-    analog = mean_power(time, wave["v(vdd)"], current, WINDOW)
-    figure("analog_power_mw", analog * 1e3)
+    return mean_power(time, wave["v(vdd)"], current, WINDOW)
 
-    logic = logic_power(run, wave, netlist)
-    figure("logic_power_mw", logic * 1e3)
-    figure("active_power_mw", (analog + logic) * 1e3)
+
+def main():
+    run = Run()
+    netlist = logic_netlist_file(run)
+    vvp = run.compile_logic()
+
+    # The logic deck takes its inputs from the model, not from the analog record, so the two decks run
+    # side by side and the bench takes the longer of them on two cores.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        analog_job = pool.submit(analog_power, run, vvp)
+        logic_job = pool.submit(logic_power, run, netlist)
+        analog = analog_job.result()
+        logic, inputs = logic_job.result()
+
+    figure("analog_power_mw", analog * 1e3)
+    figure("logic_input_power_mw", inputs * 1e3)
+    figure("logic_power_mw", (logic + inputs) * 1e3)
+    figure("active_power_mw", (analog + logic + inputs) * 1e3)
 
 
 if __name__ == "__main__":

@@ -194,6 +194,74 @@ def read_raw(path):
     return columns
 
 
+UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_vcd(path, names):
+    """Value changes of the named signals in the first scope that declares them, from a VCD file:
+    name to a list of (time in seconds, value), a vector's value as a string of bits, msb first."""
+    if not os.path.isfile(path):
+        raise SimError(f"no VCD file {path}")
+    with open(path) as handle:
+        tokens = handle.read().split()
+    scale = None
+    codes = {}
+    depth = 0
+    found_depth = None
+    position = 0
+    while position < len(tokens) and tokens[position] != "$enddefinitions":
+        token = tokens[position]
+        if token == "$timescale":
+            text = "".join(tokens[position + 1:tokens.index("$end", position)])
+            match = re.fullmatch(r"(1|10|100)(s|ms|us|ns|ps|fs)", text)
+            if not match:
+                raise SimError(f"unread timescale {text} in {path}")
+            scale = int(match.group(1)) * UNITS[match.group(2)]
+        elif token == "$scope":
+            depth += 1
+        elif token == "$upscope":
+            depth -= 1
+        elif token == "$var":
+            width, code, name = tokens[position + 2], tokens[position + 3], tokens[position + 4]
+            if name in names and found_depth in (None, depth) and name not in codes.values():
+                found_depth = depth
+                codes[code] = name
+                if not width.isdigit():
+                    raise SimError(f"garbled width of {name} in {path}")
+        position += 1
+    if scale is None or position == len(tokens):
+        raise SimError(f"garbled VCD header in {path}")
+    missing = sorted(set(names) - set(codes.values()))
+    if missing:
+        raise SimError(f"{path} has no {', '.join(missing)}")
+    changes = {name: [] for name in names}
+    now = 0.0
+    stream = iter(tokens[position + 2:])
+    for token in stream:
+        if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise SimError(f"garbled time {token} in {path}")
+            now = int(token[1:]) * scale
+            continue
+        if token == "$comment":
+            if "$end" not in stream:
+                raise SimError(f"unfinished comment in {path}")
+            continue
+        if token.startswith("$"):
+            continue
+        if token[0] in "bB":
+            value, code = token[1:], next(stream, None)
+        elif token[0] in "01xzXZ":
+            value, code = token[0], token[1:]
+        else:
+            raise SimError(f"unread value change {token} in {path}")
+        if code is None or not value:
+            raise SimError(f"cut-short value change in {path}")
+        if code in codes:
+            changes[codes[code]].append((now, value.lower()))
+    return changes
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 

@@ -158,40 +158,65 @@ def test_netlist_spef_without_unit_fails():
                               case("flow_cells.spice"))
 
 
-# logic inputs replayed from the analog record
+# logic inputs from the model's record
 
-def trapezoid(edges, stop, step=1e-12, vdd=1.2):
-    """A waveform from (start, end, rising) ramps, sampled every step."""
-    time = [n * step for n in range(int(round(stop / step)) + 1)]
-    values = []
-    for t in time:
-        level = 0.0
-        for start, end, rising in edges:
-            share = min(max((t - start) / (end - start), 0.0), 1.0)
-            if t >= start:
-                level = vdd * share if rising else vdd * (1 - share)
-        values.append(level)
-    return time, values
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def test_replayed_edges_keep_place_and_slope():
+def test_vcd_changes_in_order_with_their_times():
+    changes = puftick_sim.read_vcd(os.path.join(CASES, "logic_ports.vcd"), ["clk", "therm_start", "flag_start"])
+    assert changes["clk"] == [(0.0, "0"), (pytest.approx(1.25e-9), "1"), (pytest.approx(2.5e-9), "0"),
+                              (pytest.approx(3.75e-9), "1")]
+    assert [value for _, value in changes["therm_start"]] == ["0", "1111", "1" * 31 + "0"]
+    assert [value for _, value in changes["flag_start"]] == ["0", "1"]
+
+
+def test_vcd_missing_signal_or_garbled_time_fails():
+    with pytest.raises(SimError):
+        puftick_sim.read_vcd(os.path.join(CASES, "logic_ports.vcd"), ["clk", "flag_stop"])
+    with pytest.raises(SimError):
+        puftick_sim.read_vcd(os.path.join(CASES, "logic_ports_garbled.vcd"), ["clk"])
+    with pytest.raises(SimError):
+        puftick_sim.read_vcd(os.path.join(CASES, "no_such_file.vcd"), ["clk"])
+
+
+def test_vector_bits_counted_from_the_lsb():
     import power
-    time, values = trapezoid([(1.0e-9, 1.1e-9, True), (2.0e-9, 2.2e-9, False)], 3e-9)
-    points = power.recorded_edges(time, values, 1.2, 0.5e-9)
-    expected = [(0.0, 0.0), (0.5e-9, 0.0), (0.6e-9, 1.2), (1.5e-9, 1.2), (1.7e-9, 0.0)]
+    assert power.bit_of("1111", 0) == "1"
+    assert power.bit_of("1111", 4) == "0"
+    assert power.bit_of("1" * 31 + "0", 0) == "0"
+    assert power.bit_of("1" * 31 + "0", 31) == "1"
+    assert power.bit_of("x", 17) == "x"
+    with pytest.raises(SimError):
+        power.bit_of("1" * 33, 0)
+
+
+def test_shifted_edges_keep_place_and_level():
+    import power
+    changes = [(0.0, "0"), (1.0e-9, "1"), (2.0e-9, "0")]
+    points = power.shifted_edges(changes, 1.2, 0.5e-9)
+    expected = [(0.0, 0.0), (0.475e-9, 0.0), (0.525e-9, 1.2), (1.475e-9, 1.2), (1.525e-9, 0.0)]
     assert len(points) == len(expected)
     for (t, v), (t_expected, v_expected) in zip(points, expected):
-        assert t == pytest.approx(t_expected, abs=2e-12)
+        assert t == pytest.approx(t_expected, abs=1e-15)
         assert v == v_expected
 
 
-def test_replayed_edges_start_high_after_begin():
+def test_shifted_edges_start_high_after_begin():
     import power
-    time, values = trapezoid([(1.0e-9, 1.1e-9, True), (2.0e-9, 2.2e-9, False)], 3e-9)
-    points = power.recorded_edges(time, values, 1.2, 1.5e-9)
+    points = power.shifted_edges([(0.0, "0"), (1.0e-9, "1"), (2.0e-9, "0")], 1.2, 1.5e-9)
     assert points[0] == (0.0, 1.2)
-    assert points[-1][1] == 0.0
-    assert points[1][0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert points[-1] == (pytest.approx(0.525e-9), 0.0)
+
+
+def test_shifted_edges_refuse_unknown_or_crowded_inputs():
+    import power
+    with pytest.raises(SimError):
+        power.shifted_edges([(0.0, "x"), (1.0e-9, "1")], 1.2, 0.5e-9)
+    with pytest.raises(SimError):
+        power.shifted_edges([(0.0, "0"), (1.0e-9, "z")], 1.2, 0.5e-9)
+    with pytest.raises(SimError):
+        power.shifted_edges([(0.0, "0"), (1.0e-9, "1"), (1.01e-9, "0")], 1.2, 0.5e-9)
 
 
 def test_input_charge_counts_the_charging_side_only():
