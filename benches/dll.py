@@ -21,6 +21,10 @@ START_EVENT = 134.02e-9
 STOP_EVENT = 135.33e-9
 STOP_TIME = 140e-9
 
+# The macro stops the pfd's lock samplers once its logic raises ready. This bench has no logic,
+# so it stops them itself after the approach that it reads the lock window from.
+SAMPLER_STOP = 100e-9
+
 # rms decision offset of one latch, the latch_offset row's limit
 # It is drawn for each latch of a mismatch sample, never simulated in this bench.
 LATCH_OFFSET_SIGMA = 3.0e-12
@@ -54,10 +58,11 @@ def deck(run):
         "vrearm rearm_low 0 0",
         "xrearm_start rearm_start rearm_low vdd 0 sg13g2_buf_1",
         "xrearm_stop rearm_stop rearm_low vdd 0 sg13g2_buf_1",
+        edge_source("vready", "ready", [SAMPLER_STOP], vdd),
         "xcore clk_ref start stop pd clk_logic flag_start flag_stop lock_a lock_b",
         f"+ {start}",
         f"+ {stop}",
-        "+ rearm_start rearm_stop vdd 0 puftick_core",
+        "+ rearm_start rearm_stop ready vdd 0 puftick_core",
         f".save {saved}",
         ".control",
         "set num_threads=1",
@@ -69,18 +74,19 @@ def deck(run):
     ])
 
 
-def lock_readings(time, wave, refd, feedback, vdd):
+def lock_readings(time, wave, refd, feedback, vdd, until):
     """Error at the pfd of each feedback edge, and whether both samplers read it in window.
 
     Each sampler's register takes its latch's decision at the falling edge of its own
     clock and holds it for a period, so it is read 0.85 of a period after the rising edge.
+    Readings stop at until, when the samplers are stopped.
     """
     errors = []
     readings = []
     for edge in feedback:
         reference = min(refd, key=lambda t: abs(t - edge))
         late = max(edge, reference) + 0.85 * PERIOD
-        if late > time[-1]:
+        if late > min(time[-1], until):
             break
         lock_a = measure.level_at(time, wave["v(lock_a)"], reference + 0.85 * PERIOD)
         lock_b = measure.level_at(time, wave["v(lock_b)"], edge + 0.85 * PERIOD)
@@ -129,7 +135,7 @@ def main():
     # lock window, from the cycles of the approach that the samplers read in and out of it
     refd = edges("v(xcore.refd_p)", "v(xcore.refd_n)")
     feedback = edges("v(xcore.fb_p)", "v(xcore.fb_n)")
-    pfd_errors, in_window = lock_readings(time, wave, refd, feedback, vdd)
+    pfd_errors, in_window = lock_readings(time, wave, refd, feedback, vdd, SAMPLER_STOP)
     pfd_settled = measure.mean([e for e, t in zip(pfd_errors, feedback) if measured[0][0] <= t <= MEASURE_END])
     margins = measure.window_margins(pfd_errors, in_window, pfd_settled)
     if not margins:

@@ -1,5 +1,5 @@
 pfd bench
-.param vc=0.7 vf={vdd} vw=0 sk=0
+.param vc=0.7 vf={vdd} vw=0 sk=0 rt=1u
 vdd vdd 0 {vdd}
 
 * control held by a source
@@ -62,9 +62,12 @@ cfn fb_n 0 3f
 vpd spd 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0)
 rpd spd pd 50
 
+* ready, low until the last run
+vready ready 0 pwl(0 0 {rt} 0 {rt+100p} {vdd})
+
 * detector on its own supply for the power-down current
 vddp vddp 0 {vdd}
-xpfd ref_p ref_n fb_p fb_n pd up upb dn dnb lock_a lock_b vbp vbn vddp 0 puftick_pfd
+xpfd ref_p ref_n fb_p fb_n pd ready up upb dn dnb lock_a lock_b vbp vbn vddp 0 puftick_pfd
 xcp up upb dn dnb pd vbn vbp vctrl vdd 0 puftick_cp
 
 * pump inputs, 1 fF wire each between adjacent blocks
@@ -286,5 +289,18 @@ echo "lock_window_early_ps = $&early"
 echo "lock_window_late_ps = $&late"
 echo "lock_hold_pct = $&hold_pct"
 echo "pfd_pd_current_na = $&ipdn"
+
+* samplers stopped by ready at 6 ns, the pair at zero skew
+alterparam vf = 0
+alterparam vw = $&vdv
+alterparam rt = 6n
+reset
+tran 20p 16n
+meas tran irun avg i(vddp) from=3.5n to=6n
+meas tran istop avg i(vddp) from=13.5n to=16n
+let running_ua = -irun*1e6
+let stopped_ua = -istop*1e6
+echo "pfd_running_ua = $&running_ua"
+echo "pfd_stopped_ua = $&stopped_ua"
 .endc
 .end

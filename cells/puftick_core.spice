@@ -1,7 +1,7 @@
 .subckt puftick_core clk_ref start stop pd clk_logic flag_start flag_stop lock_a lock_b
 + therm_start0 therm_start1 therm_start2 therm_start3 therm_start4 therm_start5 therm_start6 therm_start7 therm_start8 therm_start9 therm_start10 therm_start11 therm_start12 therm_start13 therm_start14 therm_start15 therm_start16 therm_start17 therm_start18 therm_start19 therm_start20 therm_start21 therm_start22 therm_start23 therm_start24 therm_start25 therm_start26 therm_start27 therm_start28 therm_start29 therm_start30 therm_start31
 + therm_stop0 therm_stop1 therm_stop2 therm_stop3 therm_stop4 therm_stop5 therm_stop6 therm_stop7 therm_stop8 therm_stop9 therm_stop10 therm_stop11 therm_stop12 therm_stop13 therm_stop14 therm_stop15 therm_stop16 therm_stop17 therm_stop18 therm_stop19 therm_stop20 therm_stop21 therm_stop22 therm_stop23 therm_stop24 therm_stop25 therm_stop26 therm_stop27 therm_stop28 therm_stop29 therm_stop30 therm_stop31
-+ rearm_start rearm_stop vdd vss
++ rearm_start rearm_stop ready vdd vss
 
 * reference
 xclkin clk_ref pd ref_p ref_n clk_logic vdd vss puftick_clkin
@@ -17,7 +17,7 @@ xarray ref_p ref_n vbp vbn row_start row_stop refd_p refd_n fb_p fb_n
 + vdd vss puftick_array
 
 * loop
-xpfd refd_p refd_n fb_p fb_n pd up upb dn dnb lock_a lock_b vbp vbn vdd vss puftick_pfd
+xpfd refd_p refd_n fb_p fb_n pd ready up upb dn dnb lock_a lock_b vbp vbn vdd vss puftick_pfd
 xcp up upb dn dnb pd vbn vbp vctrl vdd vss puftick_cp
 xbias vctrl pd vbn vbp vdd vss puftick_bias
 

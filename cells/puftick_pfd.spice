@@ -1,4 +1,4 @@
-.subckt puftick_pfd ref_p ref_n fb_p fb_n pd up upb dn dnb lock_a lock_b vbp vbn vdd vss
+.subckt puftick_pfd ref_p ref_n fb_p fb_n pd ready up upb dn dnb lock_a lock_b vbp vbn vdd vss
 * reference flip-flop, clocked by ref_p, precharge held off until the first feedback edge
 xrpc rb1 ref_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge stack, weaker than xrnr
 xrpg rb hold rb1 vdd sg13_lv_pmos w=0.3u l=0.13u ; as xrpc
@@ -50,12 +50,30 @@ xhn2 release hold vss vss sg13_lv_nmos w=0.15u l=0.13u ; min, keeps release low 
 xhs release pd vss vss sg13_lv_nmos w=0.6u l=0.13u ; set device, overpowers xhp2
 xhr hold fq vss vss sg13_lv_nmos w=0.6u l=0.13u ; clear device, overpowers xhp1
 
+* sampler stop
+* Nothing reads the samplers once ready has risen, and ready falls only at pd. The replica
+* elements keep their inputs, so refd and fb keep their loads, but lose their starving bias.
+xstop_p ready_n ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; min, drives four gates
+xstop_n ready_n ready vss vss sg13_lv_nmos w=0.15u l=0.13u ; min
+xtbn_n vbn ready_n vbn_s vss sg13_lv_nmos w=0.3u l=0.13u ; passes a dc level into starving gates
+xtbn_p vbn ready vbn_s vdd sg13_lv_pmos w=0.3u l=0.13u ; passes vbn near vdd - 0.25 V
+xtbp_n vbp ready_n vbp_s vss sg13_lv_nmos w=0.3u l=0.13u ; as xtbn_n
+xtbp_p vbp ready vbp_s vdd sg13_lv_pmos w=0.3u l=0.13u ; as xtbn_p
+xcbn vbn_s ready vss vss sg13_lv_nmos w=0.3u l=0.13u ; turns the replicas' starving nmos off
+xcbp vbp_s ready_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; turns the replicas' starving pmos off
+* The latch clocks sit low, so both latches stay precharged and draw nothing.
+xcsa sa_p ready vss vss sg13_lv_nmos w=0.3u l=0.13u ; the replica's pull-up is already off
+xcsb sb_p ready vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xcsa
+
 * sampler a, fb latched on ref delayed by one element
-xea ref_p ref_n sa_p sa_n vbp vbn vdd vss puftick_element ; replica of a line element
+xea ref_p ref_n sa_p sa_n vbp_s vbn_s vdd vss puftick_element ; replica of a line element
 xla fb_p fb_n sa_p qa vdd vss puftick_latch ; same latch as the rows
 
 * decision a kept from one ref falling edge to the next, half a period clear of the latch
-xa1p a1 qa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, half a period to settle
+* A precharged latch gives q low, which would toggle a_b every period, so ready holds a_n low.
+xa0p a0 ready vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; cuts the pull-up once stopped, wide to keep the stack as before
+xa1p a1 qa a0 vdd sg13_lv_pmos w=0.3u l=0.13u ; small, half a period to settle
+xa0n a_n ready vss vss sg13_lv_nmos w=0.3u l=0.13u ; holds a_n low once stopped, so a_b and a_q hold
 xa2p a_n ref_n a1 vdd sg13_lv_pmos w=0.3u l=0.13u ; as xa1p
 xa1n a_n qa vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xa1p
 xa3p a_b ref_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xa1p
@@ -68,11 +86,13 @@ xa5n a3 a_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xa1p
 xoa lock_a a_q pd vdd vss sg13g2_nor2_1 ; min, drives one logic input
 
 * sampler b, ref latched on fb delayed by one element
-xeb fb_p fb_n sb_p sb_n vbp vbn vdd vss puftick_element ; as xea
+xeb fb_p fb_n sb_p sb_n vbp_s vbn_s vdd vss puftick_element ; as xea
 xlb ref_p ref_n sb_p qb vdd vss puftick_latch ; as xla
 
 * decision b kept from one fb falling edge to the next
-xb1p b1 qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xa1p
+xb0p b0 ready vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; as xa0p
+xb1p b1 qb b0 vdd sg13_lv_pmos w=0.3u l=0.13u ; as xa1p
+xb0n b_n ready vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xa0n
 xb2p b_n fb_n b1 vdd sg13_lv_pmos w=0.3u l=0.13u ; as xa2p
 xb1n b_n qb vss vss sg13_lv_nmos w=0.3u l=0.13u ; as xa1n
 xb3p b_b fb_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xa3p

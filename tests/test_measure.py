@@ -249,9 +249,14 @@ def test_lock_readings_pair_each_feedback_edge():
     def register(edges, levels):
         return [next((lv for e, lv in reversed(list(zip(edges, levels))) if t >= e + PERIOD / 2), 0.0) for t in time]
     wave = {"v(lock_a)": register(refd, [1.2] * 5), "v(lock_b)": register(feedback, [0.0, 0.0, 1.2, 1.2, 1.2])}
-    errors, readings = dll.lock_readings(time, wave, refd, feedback, 1.2)
+    errors, readings = dll.lock_readings(time, wave, refd, feedback, 1.2, 1.0)
     assert errors == pytest.approx([-150e-12, -150e-12, -20e-12, -20e-12])
     assert readings == [False, False, True, True]
+
+    # nothing is read once the samplers are stopped
+    errors, readings = dll.lock_readings(time, wave, refd, feedback, 1.2, 6.5e-9)
+    assert errors == pytest.approx([-150e-12, -150e-12])
+    assert readings == [False, False]
 
 
 # picking a worst
