@@ -135,8 +135,9 @@ def main():
     # lock window, from the cycles of the approach that the samplers read in and out of it
     refd = edges("v(xcore.refd_p)", "v(xcore.refd_n)")
     feedback = edges("v(xcore.fb_p)", "v(xcore.fb_n)")
+    every_error, _ = lock_readings(time, wave, refd, feedback, vdd, STOP_TIME)
+    pfd_settled = measure.mean([e for e, t in zip(every_error, feedback) if measured[0][0] <= t <= MEASURE_END])
     pfd_errors, in_window = lock_readings(time, wave, refd, feedback, vdd, SAMPLER_STOP)
-    pfd_settled = measure.mean([e for e, t in zip(pfd_errors, feedback) if measured[0][0] <= t <= MEASURE_END])
     margins = measure.window_margins(pfd_errors, in_window, pfd_settled)
     if not margins:
         raise SimError("the approach never left the lock window, so no edge of it was seen")
