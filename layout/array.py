@@ -17,9 +17,9 @@ PITCH = 7.4
 HALF = PITCH / 2
 TAP_X = 0.6
 
-# element finger widths, as cells/puftick_element.spice: main 3u and 1.8u, starving 20u and 12.4u, two and four fingers
-MAIN_P_F = 1.5
-MAIN_N_F = 0.9
+# element finger widths, as cells/puftick_element.spice: main 3.5u and 2.1u, starving 20u and 12.4u, two and four fingers
+MAIN_P_F = 1.75
+MAIN_N_F = 1.05
 STARVE_P_F = 5.0
 STARVE_N_F = 3.1
 # the element's heights follow from its fingers: joins of the starved sources, then the starving devices
