@@ -75,6 +75,21 @@ Each dump switch opened one inverter delay before its control switch, and in tha
 saturation, costing about 18 ps of offset. Pass gates matching one inverter delay now drive the other
 switch of each leg.
 
+The two lock samplers ran their replica elements, latches and registers at 400 MHz after ready had
+risen, though nothing reads them then and ready falls only at pd. The logic's ready now stops them. The
+replica elements keep their inputs, so refd and fb keep their loads, but their starving gates move from
+vbn and vbp to the rails, both latch clocks are held low, so the latches stay precharged, and the first
+node of each register is held low. A register fed by a precharged latch would otherwise toggle its second
+node every period. The dll bench, which has no logic, raises the stop itself at 100 ns, after the approach
+that it reads the lock window from.
+
+In the pfd bench at tt the detector's supply fell from 68.1 to 52.5 uA once ready rose. A copy of the
+detector with the samplers removed drew 52.0 uA under the same stimulus (a deck run by hand), so the
+stopped samplers cost at most 0.5 uA, against 15.7 uA while they ran. The lock windows
+stayed at 93.75 ps on each side at tt, and the sampler element moved from 49.8 to 50.1 ps. With the
+trimmed main pair of analog power, the windows at the other corners read 112.5 ps (ss_hot, ss_cold) and
+75 ps (ff_cold), and the stop saved 11 to 18 uA; those corners were not run with the present element.
+
 Charge pump
 -----------
 
@@ -197,6 +212,8 @@ times gave 79.6 ps, the main pair alone at 1.5 times 74.0 ps, at 1.75 times 71.8
 2.3 um taller and each tap side carries 8.0 and 6.7 fF; the extracted array gives 67.3 ps at ss_cold
 and 65.6 ps at ss_hot, inside the plan's 70 ps. The line bench's wire estimate is now 5 fF a tap side,
 which puts its schematic element near the extracted one at the fastest control.
+The plan's target has since moved to 74 ps to leave power for the active power row. A main pair of 3
+and 1.8 um meets it drawn but costs phase error and loop gain (analog power), and was not kept.
 
 Bias block layout
 -----------------
@@ -401,19 +418,53 @@ Analog power
 
 A locked, event-free record at tt (a copy of the dll deck with each block's supply through its own 0 V
 source, 80 to 100 ns, extracted array) put 846 uA in the array, 106 uA in the charge pump, 100 uA in
-the bias block, 81 uA in the pfd and 50 uA in the clock input. Three cuts were tried, none adopted.
+the bias block, 81 uA in the pfd and 50 uA in the clock input, 1.42 mW in all. Three cuts were taken in
+turn.
 
-* The bias replica at a quarter of the element saved about 56 uW (cp bench, tt) but the loop gain at
-  ss_hot fell from 0.30 to 0.187 (dll bench), too close to the 0.15 floor.
-* The pump's dump holder at half its current, with its diode re-centred at 1.1 um, saved 14 to 17 uA
-  with the pump current, loop gain and UP against DN at lock unchanged at every corner (cp bench).
-  It was not run in the dll bench.
-* The element's main pair trimmed to 3 um and 1.8 um, judged on a copy of the extracted array with the
-  drawn wiring kept, saved 87 uW at tt (dll bench) with phase error 15.9 ps at tt and 20.6 ps at
-  ff_cold, loop gain 0.194 at tt and 0.455 at ff_cold, but the element delay at the fastest control at
-  ss_cold rose from 67.3 to 71.1 ps, past the plan's 70 ps target.
+Stopping the lock samplers at ready (phase detector) took the pfd from 81.2 to 49.7 uA in that record,
+measured again from 110 to 130 ns after the dll bench's stop at 100 ns, and the array from 846.5 to
+836.9 uA. The record then drew 1.366 mW, 53 uW less. The cause of the array's share was not isolated.
 
-Together the last two save about 0.1 mW, short of the logic's 0.35 mW or more.
+The bias block and the pump were cut together, and no cut is kept.
+
+* The bias replica at 0.3 of the element, the pump's mirrors at an eighth of its sources' current with
+  the sources' finger widths (the reference PMOS at 0.58 um, where 0.5 um lost 14% of Icp to the narrow
+  device), and the dump holder at half its current with its diode at 0.95 um, which centres dump on
+  vctrl at lock and at 0.6 V (cp bench at tt, diodes of 0.9, 1.0 and 1.1 um in decks run by hand). At
+  tt the cp bench read Icp 40.1 uA (39.4 before), UP against DN at lock 0.46% (0.56%), the pump's
+  supply 63.8 uA (88.3) and the bias block's 49.1 uA (86.6). The dll bench then gave a loop gain of
+  0.214 at ss_hot (0.295 before) and 0.119 at the crossing of fast transistors, 105 C and 1.08 V, with
+  23.6 ps of phase error there. The ss_hot run stopped on a fault of the bench's own after printing
+  those figures, and its lock window was not read.
+* The same pump with the bias block as before and the trimmed main pair below: 0.174 at ss_hot (phase
+  error 6.9 ps) and 0.110 at the crossing, with 30.3 ps of phase error and the dump 29.9 mV above vctrl.
+
+Four dll runs at the crossing separate the causes, each with the samplers stopped at 100 ns. The
+earlier pump and element gave a loop gain of 0.147, a phase error of 19.4 ps and a dump offset of
+11.0 mV, the cut pump alone 0.102, 28.2 ps and 28.2 mV, and the trimmed element alone 0.130, 21.0 ps and
+12.0 mV, with the lock at 99.2 ns against 84.3 ns. A fifth run with no stop gave 0.159 and 19.9 ps. Its
+approach is the same as with the stop, since the stop comes at 100 ns and the lock at 84.25 ns in both,
+so the stop moves only the settled error that the loop gain estimate subtracts, by 0.5 ps, and with it
+the estimate. The pump's loss goes with its dump offset and not with Icp, which the cp bench at the crossing
+put 12% higher with the cut pump (dump 24.7 mV above vctrl against 14.0 mV). The first cut's smaller bias replica
+was not run apart from its pump. A quarter-size replica had taken ss_hot from 0.30 to 0.187 before.
+
+The element's main pair trimmed to 3 and 1.8 um, drawn and extracted, gave 69.2 ps at ss_hot and
+71.0 ps at ss_cold at the fastest control (array configuration, which passed DRC, LVS, its row and its
+planted fault, with the first cut's bias block drawn beside it), inside the plan's 74 ps. The tap wiring was not redrawn, and the extracted tap sides
+carried 7.85 and 6.54 fF. The line bench with its 5 fF estimate gave tune_fast 41.3, 66.3, 67.6 and
+28.4 ps at tt, ss_hot, ss_cold and ff_cold, tune_slow above 3 ns and held_shift_lock 0.25 to 0.36%, and
+the held shift at the worst control rose to 0.83% at ff_cold (0.58% before) and 1.09 to 1.22% at the
+other corners. With the samplers stopped, the dll bench gave phase errors of 15.6, 4.2, 23.4 and
+20.5 ps at tt, ss_hot, ss_cold and ff_cold, and loop gains of 0.174, 0.173, 0.262 and 0.165. The
+power bench at tt gave 1.290 mW of analog power (1.43 mW before). The ss_cold error is past the 23 ps
+row, and the trim is its cause: with the earlier element and the stop the same corner read 20.5 ps and
+a loop gain of 0.290, and with the trim and no stop 23.2 ps. The trim was therefore not kept. It needs
+the lighter tap wiring first, which was not drawn.
+
+What is kept is the sampler stop. The analog power of that design has no power bench run. Its locked,
+event-free record reads 1.366 mW, and its dll runs read a phase error of 20.5 ps and a loop gain of
+0.290 at ss_cold and 19.4 ps and 0.147 at the crossing.
 
 Measurements
 ------------
