@@ -7,7 +7,8 @@ results=$work/results/ihp-sg13g2/puftick_ctrl/base
 reports=$work/reports/ihp-sg13g2/puftick_ctrl/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
-rm -f "$results/rtl.sha256"
+# the flow's make skips any stage whose result is on disk, so a stale netlist would survive a new RTL
+rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports"
 
 # synthesis, which the flow then reads in place of its own
 PUFTICK_SYNTH_LIB=$lib/sg13g2_stdcell_typ_1p20V_25C.lib PUFTICK_RTL="$root/rtl/puftick_ctrl.sv" \
