@@ -515,6 +515,16 @@ enable and gave 801 cells on an earlier cut, so it was not kept.
 The routed counter lag is 0.37 to 0.40 ns at the slow corner and 0.16 to 0.17 ns at the fast corner,
 within 1.7 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand.
 
+Stale flow results
+------------------
+
+A make flow of the rebuilt RTL in a folder that held the earlier flow's results read a setup slack of
+-0.953 ns at the slow corner and warned that the constraints' start_b_odd and stop_b_odd registers were
+not found. The routed netlist held 120 flip-flops and the earlier difference registers. The flow's make
+had kept the earlier 1_synth.odb, whose date was older than the new synthesis netlist but which no
+rule rebuilt, and floorplan read it. flow/run.sh now clears the work folder's results, logs, objects
+and reports before it starts, and the same run then gave the 800 cells and 0.000 ns above.
+
 Analog power
 ------------
 

@@ -30,7 +30,11 @@ CHARACTERISTICS = [
     ("element delay, fastest control", "line", "delay_min_ps", "78.125 ps max", "schematic"),
     ("element delay, slowest control", "line", "delay_max_ps", "78.125 ps min", "schematic"),
     ("charge pump UP against DN at lock", "cp", "cp_mismatch_pct_lock", "", "schematic"),
+    ("static phase error of the pfd and pump at lock", "pump", "pump_phase_error_ps", "", "schematic"),
+    ("INL on an ideal line carrying that error", "pump", "pump_inl_lsb", "1 LSB max", "model"),
     ("analog power, locked, 10 MHz conversions", "power", "analog_power_mw", "", "extracted"),
+    ("control logic power, same conversions", "power", "logic_power_mw", "", "routed logic as transistors"),
+    ("active power", "power", "active_power_mw", "1.5 mW max at tt", "extracted and routed logic"),
     ("power-down current (ff_cold column at 105 C)", "pd", "pd_current_ua", "0.5 uA max at tt, 2 uA max fast at 105 C (stretch)",
      "extracted and transistor netlist"),
 ]

@@ -110,9 +110,8 @@ Two commands do all the set-up on a fresh machine with the tools listed below.
 
 `bash .ci/run` runs what CI runs: the tests, the layout scripts and the logic through the OpenROAD
 flow (`make flow`), then `signoff run` on each configuration in signoff/ (both at once), then prints the
-open items of signoff/pending. `make logic-power` runs the power bench with the routed logic as
-transistors (about 100 CPU minutes at tt), which CI leaves out. `make datasheet SPEC=FOLDER` writes the
-datasheet's tables and plots from the run folders of a whole `signoff run`.
+open items of signoff/pending. `make datasheet SPEC=FOLDER` writes the datasheet's tables and plots from
+the run folders of a whole `signoff run`.
 
 ## Sign-off
 
