@@ -83,7 +83,9 @@ def deck(run, timing, control=None):
         edge_source("vstop", "stop_source", [timing.stop_event], vdd),
         "rstop stop_source stop 50",
         edge_source("vready", "ready", [timing.sampler_stop], vdd),
-        "vrearm rearm_low 0 0",
+        # An awake start leaves each event latch where its operating point put it, set in some
+        # samples, so the record opens with a re-arm.
+        "vrearm rearm_low 0 0" if control is None else f"vrearm rearm_low 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
         "xrearm_start rearm_start rearm_low vdd 0 sg13g2_buf_1",
         "xrearm_stop rearm_stop rearm_low vdd 0 sg13g2_buf_1",
         "xcore clk_ref start stop pd clk_logic flag_start flag_stop lock_a lock_b",

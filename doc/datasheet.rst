@@ -92,15 +92,16 @@ Conversion
 ~~~~~~~~~~
 
 A start edge sets its channel's event latch, which clocks the 32 latches of the start row and the
-capture of both coarse counters. The logic synchronises the event flag in two stages, encodes the
+capture of coarse counter A and the parity of counter B. The logic synchronises the event flag in two stages, encodes the
 thermometer code and stores the start timestamp, marks it valid and re-arms the channel. A stop edge
 does the same on the stop row, and the code is the stop timestamp less the latest valid start
 timestamp. valid pulses for one logic-clock cycle when code changes. A code leaves the logic 7.5 to
 12.7 ns after its stop, and a channel is ready for its next event 12.2 ns after the last one.
 
-A timestamp is 32 coarse counts plus the fine code. Counter A counts on the rising logic clock and
-counter B copies A on the falling edge. An event near A's change reads B and one near B's change reads
-A, chosen by the top bit of the fine code after a fixed offset, which leaves 8 LSB on either side of
+A timestamp is 32 coarse counts plus the fine code. Counter A counts in Gray code on the rising logic
+clock and counter B copies A on the falling edge. Near A's change B still holds A's previous count, so
+B's parity, captured beside A, tells whether A was captured before or after its change. The top bit of
+the fine code after a fixed offset chooses which reading stands, which leaves 8 LSB on either side of
 each counter's change.
 
 Multiple stops

@@ -515,6 +515,32 @@ enable and gave 801 cells on an earlier cut, so it was not kept.
 The routed counter lag is 0.37 to 0.40 ns at the slow corner and 0.16 to 0.17 ns at the fast corner,
 within 1.7 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand.
 
+Shorter bench records
+---------------------
+
+The mismatch samples first started from power-down with the control that a line-only search found as
+its initial condition. The dump node then swung by 250 mV and the error still drifted by 2 ps over the
+measured cycles (13.3 ps against 14.8 ps in the corner run at tt). A sample now starts awake from its
+operating point at the searched control. The empty line's first comparison pumps the control up by
+60 mV, and the error is within 0.3 ps of settled after 14 periods (14.93 ps, seed 3, latch offsets only).
+
+The tdc bench now times its conversions from ready through a ramp node that ready starts. Its first
+run read the supply at -4.2 V before the 50 mV step, and ready never rose, because an ngspice B-source
+pwl carries its end segments' slopes beyond its points. Flat points now close both ends. The XSPICE
+flip-flop that samples ready held its output 1 ns late, because its output delay is rise_delay and
+fall_delay, which default to 1 ns (clk_delay is not the output delay); both are now 1 ps. An adc_bridge
+sees a crossing at the simulator's next step, so the conversions' origin lay 23.5 ps past its reference
+edge in a test deck. The analysis takes the origin from the ramp, and the model's events carry the same
+lateness.
+
+The pump bench, released from power-down, had not settled its charge per cycle in three cycles. Started
+awake, it stays within 0.2% from the sixth cycle on. Its loops first lost their vectors between runs,
+because a let after a tran lands in that run's plot. Every loop vector is now made before the first run.
+
+The power bench's logic deck first took its inputs from the analog record and so ran after it, 27 and
+about 35 CPU minutes one after the other. It now takes them from a model run of the same stimulus on an
+ideal line, whose codes the transistor logic must repeat, and the two decks run side by side.
+
 Stale flow results
 ------------------
 

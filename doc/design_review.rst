@@ -27,8 +27,8 @@ Findings on the plan
        clock gate. The power bench adds the synthesised logic as transistors and prints both parts.
      - power, tt
      - built. Only the counters and the two first synchroniser stages run on the free clock. The
-       routed logic as transistors runs under make logic-power, because it costs about 65 CPU
-       minutes. The row is not met (design notes, size and power of the routed logic).
+       power bench runs the routed logic as transistors in every run, beside its analog deck. The
+       row is not met (design notes, size and power of the routed logic, and analog power).
    * - R2
      - With a fixed interval the quantisation error is sqrt(f(1 - f)) LSB rms, 39.1 ps at f = 0.5,
        so the worst of 16 intervals depended on the intervals chosen.
