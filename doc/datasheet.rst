@@ -132,24 +132,29 @@ code after ready is valid.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole CI run of commit 8395fbb on 2026-12-20 (`bash .ci/run` on a clean
-clone with the locked limits beside it), at the corners of the locked limits:
+Every figure below is from the whole CI run of commit b08a799 on 2026-12-21 (`bash .ci/run` on a clean
+clone with an empty HOME and the locked limits beside it), at the corners of the locked limits:
 tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 source column says whether a figure comes from the model, the schematic or the extracted array. The
 dll, tdc, power and pd benches simulate the extracted array with every other analog block as a
-schematic. Rows of the specification that are not met are listed after the tables.
+schematic, and the power and pd benches add the routed logic as transistors. Rows of the specification
+that are not met are listed after the tables.
 
 .. include:: characteristics.rst
 
 In that run the extracted array's element delay at the fastest control was 67.3 ps at ss_cold and
-65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.345 uA,
-0.061 uA of it in the analog blocks and 0.285 uA in the routed logic held in reset. At ff_cold and
-105 C it was 30.3 uA, 26.7 uA of it in the logic, against the 2 uA stretch row. The routed logic had
-no routing violation, setup slack of -0.855 ns at the slow corner and 0.649 ns at the fast corner, and
-hold slack of 0.267 ns and 0.110 ns. Counter a changed 0.748 ns after the logic clock pin at the slow
-corner and 0.314 ns at the fast corner, and a flag reached the capture registers 0.375 ns and 0.154 ns
-after its pin, which holds the counters' change within 2.09 LSB of the design's counter lag of 0.27 ns.
-The logic bench passed all 1,584 of its checks with no unknown output after reset.
+65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.182 uA,
+0.061 uA of it in the analog blocks and 0.122 uA in the routed logic held in reset. At ff_cold and
+105 C it was 14.8 uA, 11.1 uA of it in the logic, against the 2 uA stretch row. The routed logic had
+800 cells and 80 flip-flops, no routing violation, setup slack of 0.000 ns at the slow corner and
+0.656 ns at the fast corner, and hold slack of 0.257 ns and 0.107 ns. Counter a changed 0.739 ns after
+the logic clock pin at the slow corner and 0.311 ns at the fast corner, and a flag reached the capture
+registers 0.356 ns and 0.146 ns after its pin, which holds the counters' change within 1.63 LSB of the
+design's counter lag of 0.27 ns. The logic bench passed all 1,584 of its checks with no unknown output
+after reset. Mismatch samples 1, 3 and 8 of the dll bench stopped before their DNL in that run (design
+notes, shorter bench records), so the mismatch table holds five samples' DNL. A signoff sim of the dll
+bench with its eight samples on commit 0b61cf2, which re-arms the event latches of an awake sample,
+measured every sample, with phase error 8.1 to 26.0 ps and DNL 0.12 to 0.42 LSB.
 
 These rows of the specification are not met in that run.
 
@@ -162,17 +167,18 @@ These rows of the specification are not met in that run.
      - reason
    * - active power at tt
      - 1.5 mW
-     - 2.19 mW (make logic-power at tt, same record as the CI run's power bench)
-     - The routed logic as transistors draws 0.762 mW beside 1.43 mW of analog power. It runs only
-       under make logic-power, outside CI.
-   * - setup slack of the routed logic
-     - 0 ns min
-     - -0.855 ns at the slow corner
-     - The 10-bit subtractions that order a start and a stop of one cycle do not fit one period.
+     - 1.970 mW
+     - 1.383 mW of analog power and 0.587 mW in the routed logic, two thirds of it its free-running
+       part (design notes, size and power of the routed logic, and analog power).
+   * - model codes against transistor codes
+     - 1 LSB
+     - not measured at tt and ss_hot
+     - The record's approach gave the model a loop gain outside its range at tt, and the model coded
+       one event too many at ss_hot (design notes, model agreement after ready).
    * - phase error over the eight mismatch samples at tt
      - 23 ps
-     - 26.1 ps (sample 2)
-     - The pump's dump node offset moves with each sample.
+     - 26.0 ps (sample 2) and 25.4 ps (sample 5)
+     - The samples' dump offsets do not follow the spread, and its cause is not yet shown.
    * - element delay change with both latches held, worst control
      - 0.8%
      - 1.07% at ss_cold
@@ -183,14 +189,8 @@ These rows of the specification are not met in that run.
      - 3.9% at most at the lock point.
    * - power-down current, fast at 105 C (stretch)
      - 2 uA
-     - 30.3 uA
+     - 14.8 uA
      - The routed logic's leakage.
-
-In mismatch samples 1 and 2 of that run the dll bench stopped in its jitter estimate, so their phase
-error and DNL were not judged. The bench had printed both before it stopped, and the tables above
-include them. The bench now reports the jitter and model figures as not measured when the jitter run
-fails. A run of the changed bench at tt with samples 1 and 2 (signoff sim) printed the same phase
-error and DNL for both samples (21.2 and 26.1 ps, 0.31 and 0.40 LSB).
 
 Timing
 ------

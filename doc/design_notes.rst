@@ -524,6 +524,12 @@ measured cycles (13.3 ps against 14.8 ps in the corner run at tt). A sample now 
 operating point at the searched control. The empty line's first comparison pumps the control up by
 60 mV, and the error is within 0.3 ps of settled after 14 periods (14.93 ps, seed 3, latch offsets only).
 
+In the whole CI run of commit b08a799, samples 1, 3 and 8 printed their phase error and then stopped
+with "the start row clock never rose", so their DNL was not measured. In sample 1's record the start
+row clock sat at 1.2 V from the first time point on. Without a pd release nothing clears the event
+latches, and the operating point of those samples left the start channel's latch set. The awake
+sample now opens with a 1 ns re-arm of both channels.
+
 The tdc bench now times its conversions from ready through a ramp node that ready starts. Its first
 run read the supply at -4.2 V before the 50 mV step, and ready never rose, because an ngspice B-source
 pwl carries its end segments' slopes beyond its points. Flat points now close both ends. The XSPICE
@@ -540,6 +546,20 @@ because a let after a tran lands in that run's plot. Every loop vector is now ma
 The power bench's logic deck first took its inputs from the analog record and so ran after it, 27 and
 about 35 CPU minutes one after the other. It now takes them from a model run of the same stimulus on an
 ideal line, whose codes the transistor logic must repeat, and the two decks run side by side.
+
+Model agreement after ready
+---------------------------
+
+In the whole CI run of commit b08a799 the tdc bench printed no model agreement at tt and ss_hot. At tt
+the model refused the loop gain that the bench took from its record, -0.43. The record's line error
+approaches lock with an overshoot (+197 ps at 31.2 ns, then -75 ps at 38.7 ns, settling near -21 ps
+before ready at 61.5 ns), and after ready it swings between -29 and -4 ps as the conversions' events
+come. The bench takes its settled error from the four periods before the first conversion, which now
+follow ready closely, so they lie in those swings. Taking the settled error from the periods before ready
+instead, run on the CI run's own record, still gave -0.13, because the estimate's successive ratios
+change sign on the overshoot, which a first-order loop does not have. At ss_hot the model coded 11 events
+where the schedule has 10; its cause was not found. Neither failure is mended, and the row fails CI until
+it is.
 
 Stale flow results
 ------------------
