@@ -164,7 +164,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def test_vcd_changes_in_order_with_their_times():
-    changes = puftick_sim.read_vcd(os.path.join(CASES, "logic_ports.vcd"), ["clk", "therm_start", "flag_start"])
+    changes = puftick_sim.read_vcd(os.path.join(CASES, "logic_ports_vcd.txt"), ["clk", "therm_start", "flag_start"])
     assert changes["clk"] == [(0.0, "0"), (pytest.approx(1.25e-9), "1"), (pytest.approx(2.5e-9), "0"),
                               (pytest.approx(3.75e-9), "1")]
     assert [value for _, value in changes["therm_start"]] == ["0", "1111", "1" * 31 + "0"]
@@ -173,9 +173,9 @@ def test_vcd_changes_in_order_with_their_times():
 
 def test_vcd_missing_signal_or_garbled_time_fails():
     with pytest.raises(SimError):
-        puftick_sim.read_vcd(os.path.join(CASES, "logic_ports.vcd"), ["clk", "flag_stop"])
+        puftick_sim.read_vcd(os.path.join(CASES, "logic_ports_vcd.txt"), ["clk", "flag_stop"])
     with pytest.raises(SimError):
-        puftick_sim.read_vcd(os.path.join(CASES, "logic_ports_garbled.vcd"), ["clk"])
+        puftick_sim.read_vcd(os.path.join(CASES, "logic_ports_garbled_vcd.txt"), ["clk"])
     with pytest.raises(SimError):
         puftick_sim.read_vcd(os.path.join(CASES, "no_such_file.vcd"), ["clk"])
 

@@ -34,7 +34,7 @@ def test_sdf_and_netlist_agree_on_renamed_instances():
 
 
 def test_vcd_gets_the_netlist_names_back():
-    vcd = icarus_sdf.vcd(text("power_estimate.vcd"), text("power_estimate.v"))
+    vcd = icarus_sdf.vcd(text("power_estimate_vcd.txt"), text("power_estimate.v"))
     assert "$scope module start_gate.enable_latched$_DLATCH_N_ $end" in vcd
     assert "$scope module _12_ $end" in vcd
 
