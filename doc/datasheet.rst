@@ -169,12 +169,13 @@ These rows of the specification are not met in that run.
      - 1.5 mW
      - 1.970 mW
      - 1.383 mW of analog power and 0.587 mW in the routed logic, two thirds of it its free-running
-       part (design notes, size and power of the routed logic, and analog power).
+       part by a report_power estimate (design notes, size and power of the routed logic, and analog power).
    * - model codes against transistor codes
      - 1 LSB
      - not measured at tt and ss_hot
-     - The record's approach gave the model a loop gain outside its range at tt, and the model coded
-       one event too many at ss_hot (design notes, model agreement after ready).
+     - The record's approach gave the model a loop gain outside its range at tt, and at ss_hot the
+       model locked before the early start was processed and coded one event too many (design notes,
+       model agreement after ready).
    * - phase error over the eight mismatch samples at tt
      - 23 ps
      - 26.0 ps (sample 2) and 25.4 ps (sample 5)

@@ -558,8 +558,12 @@ come. The bench takes its settled error from the four periods before the first c
 follow ready closely, so they lie in those swings. Taking the settled error from the periods before ready
 instead, run on the CI run's own record, still gave -0.13, because the estimate's successive ratios
 change sign on the overshoot, which a first-order loop does not have. At ss_hot the model coded 11 events
-where the schedule has 10; its cause was not found. Neither failure is mended, and the row fails CI until
-it is.
+where the schedule has 10. Replayed on the CI run's record, the model's log shows ready at 38.9 ns, where
+the transistors' rose at 91.5 ns, and a first code of 193 ahead of the ten that match the transistor
+codes (9, 177, 345 and on). The model's first-order loop locks faster than the transistor loop's
+slewing approach, so the early start at 30.37 ns reaches start-valid after the model's ready, and the
+stop with no valid start is coded against it. Neither failure is mended, and the row fails CI until it
+is.
 
 Stale flow results
 ------------------

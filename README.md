@@ -72,7 +72,8 @@ bench records). The bench now re-arms both channels at the start of a sample, an
 the dll bench at tt with its eight samples on commit 0b61cf2 measured every sample: phase error 8.1 to
 26.0 ps and DNL 0.12 to 0.42 LSB. No whole CI run was made on that commit. The model's agreement was not measured at tt and ss_hot: at
 tt the record gave the model a loop gain of -0.43, outside the first-order loop's range, and at ss_hot
-the model coded 11 events where the schedule has 10 (design notes, model agreement after ready). That
+the model, which locks faster than the transistors, took the early start as valid and coded 11 events
+where the schedule has 10 (design notes, model agreement after ready). That
 row held at every corner before and fails CI until it is mended. All three planted faults of the macro
 and the array's layout fault were caught. The run took 75 minutes of wall time (doc/simulation_cost.rst).
 
