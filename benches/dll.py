@@ -6,7 +6,7 @@ import sys
 import measure
 import model
 from jitter import element_jitter
-from puftick_sim import COUNTER_LAG, PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
+from puftick_sim import COUNTER_LAG, LSB, PERIOD, TAPS, Run, SimError, edge_source, figure, main_guard, read_raw, run_ngspice
 
 RELEASE = 2e-9
 MEASURED_CYCLES = 10
@@ -346,14 +346,16 @@ def main():
         failed.append(f"jitter_ps, model_inl_lsb and model_precision_ps: {error}")
 
     # the model with this record's figures
+    # its first-order loop enters its one-element lock window on the record's cycle
     try:
-        gain = measure.loop_gain([e - settled for _, e in pairs], 5e-12, 200e-12)
-    except measure.MeasureError:
+        gain, hold = measure.acquisition([e - settled for _, e in pairs], LSB)
+    except measure.MeasureError as error:
         gain = None
-        failed.append("model_inl_lsb and model_precision_ps: the model needs the loop gain")
+        failed.append(f"model_inl_lsb and model_precision_ps: the model needs the acquisition ({error})")
     if gain is not None and jitter is not None:
-        parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "jitter_ps": jitter * 1e12, "seed": model.SEED,
-                  "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12}
+        parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "hold_cycles": hold, "jitter_ps": jitter * 1e12,
+                      "seed": model.SEED, "phase_error_ps": settled * 1e12,
+                      "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12}
         for row in ("start", "stop"):
             parameters[f"tap_{row}_ps"], parameters[f"arrival_{row}_ps"] = model.tap_delays(row_periods, arrivals[row],
                                                                                    offsets[row])

@@ -64,6 +64,30 @@ def loop_gain(errors, low, high):
     return 1.0 - median
 
 
+def acquisition(errors, window):
+    """Gain and dead time of a first-order loop that enters the window on the cycle the record does.
+
+    errors are the deviations from the settled error, from the first cycle after release. The
+    gain is that of the final approach, from the last cycle beyond twice the window to the last
+    entry into the window: a first-order loop of gain g holds e (1 - g)^n after n cycles, and the
+    gain puts its crossing of the window half a cycle ahead of the record's entry. The dead time
+    is the number of cycles that such a loop must hold its first error so that, started from it,
+    it enters the window on the same cycle. A line that starts slowly from its preset, as a delay
+    insensitive to its control there does, shows as dead time.
+    """
+    entry = settle_index(errors, window)
+    first = abs(errors[0])
+    if entry == 0 or first <= 2 * window:
+        raise MeasureError(f"the error starts within twice the window of {window}, so no acquisition is recorded")
+    approach = max(n for n in range(entry) if abs(errors[n]) > 2 * window)
+    gain = 1.0 - (window / abs(errors[approach])) ** (1.0 / (entry - approach - 0.5))
+    hold = entry - 0.5 - math.log(window / first) / math.log(1.0 - gain)
+    # the entry is known to a cycle, so a dead time within a cycle below none is none
+    if hold < -1.0:
+        raise MeasureError(f"the record enters the window {-hold:.1f} cycles ahead of its final approach's loop")
+    return gain, max(hold, 0.0)
+
+
 def settle_index(errors, limit):
     """First index from which every error stays within limit."""
     index = len(errors)

@@ -35,7 +35,7 @@ PRECISION_GROUPS = 3
 SEED = 1
 
 SCALARS = ["period_ps", "arrival_start_ps", "arrival_stop_ps", "clock_offset_ps", "phase_error_ps", "loop_gain",
-           "preset_delay_ps", "window_early_ps", "window_late_ps", "jitter_ps", "seed"]
+           "hold_cycles", "preset_delay_ps", "window_early_ps", "window_late_ps", "jitter_ps", "seed"]
 ROWS = ["tap_start_ps", "tap_stop_ps"]
 
 BENCH = """`timescale 1ps/1fs
@@ -486,7 +486,7 @@ def ideal_line(phase_error_ps):
     row = [arrival + 100.0] + [element] * (TAPS - 1)
     return {"period_ps": PERIOD_PS, "tap_start_ps": list(row), "tap_stop_ps": list(row), "arrival_start_ps": arrival,
             "arrival_stop_ps": arrival, "clock_offset_ps": PHASE_A * LSB_PS, "phase_error_ps": phase_error_ps,
-            "loop_gain": 0.3, "preset_delay_ps": 1280.0, "window_early_ps": LSB_PS, "window_late_ps": LSB_PS,
+            "loop_gain": 0.3, "hold_cycles": 0.0, "preset_delay_ps": 1280.0, "window_early_ps": LSB_PS, "window_late_ps": LSB_PS,
             "jitter_ps": 0.0, "seed": SEED}
 
 

@@ -326,7 +326,7 @@ def model_agreement(run, wave, insertion, aperture, vctrl, origin, conversions, 
 
 def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
     """The model's parameters from this record: locked taps ahead of the main start, the loop
-    from release, the latch aperture and row insertions already measured, and the element's
+    gain from the acquisition after release, the latch aperture and row insertions already measured, and the element's
     jitter. The lock windows are not in this record, so each is one element."""
     time = wave["time"]
     vdd = run.vdd
@@ -343,8 +343,9 @@ def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
         raise SimError("too few line edges ahead of the main start")
     locked = pairs[-MODEL_PERIODS:]
     settled = measure.mean([e for _, e in locked])
+    # the model's first-order loop enters its one-element lock window on the record's cycle
     try:
-        gain = measure.loop_gain([e - settled for _, e in pairs], 5e-12, 200e-12)
+        gain, hold = measure.acquisition([e - settled for _, e in pairs], LSB)
     except measure.MeasureError as error:
         print(f"model_agreement_lsb: no loop gain for the model ({error})", file=sys.stderr)
         return None
@@ -361,7 +362,7 @@ def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
         periods.append((model.reference_before(entry), period_edges))
 
     jitter = element_jitter(run, vctrl)
-    parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "jitter_ps": jitter * 1e12, "seed": model.SEED,
+    parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "hold_cycles": hold, "jitter_ps": jitter * 1e12, "seed": model.SEED,
                   "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12,
                   "window_early_ps": model.LSB_PS, "window_late_ps": model.LSB_PS}
     for row, delay in zip(("start", "stop"), insertion):

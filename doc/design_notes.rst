@@ -512,8 +512,18 @@ borrowing latch input reads zero slack. The gating checks that the enables then 
 more. Forbidding the borrowing (set_max_time_borrow 0 on the latches) left -0.019 ns on the start gate's
 enable and gave 801 cells on an earlier cut, so it was not kept.
 
+The clock gates are now the kit's integrated clock gate, sg13g2_lgcp_1, the same latch and AND in one
+cell, which the flow times as a clock gating check of the enable against the rising clock edge, so no
+input borrows. The RTL keeps the behavioural gate for simulation, and synthesis maps the gate to the
+cell. Make flow of that logic (flow/run.sh in a fresh folder, then the flow bench on it) gives a
+setup slack of 0.132 ns at the slow corner and 0.714 ns at the fast corner, hold slack 0.242 and 0.101
+ns, no route violation, 769 routed cells with 79 flip-flops and 7 clock gates, and an alignment of
+2.22 LSB. The kit's platform lists the cell as one the flow may not insert; the flow keeps an
+instantiated one and does not resize it.
+
 The routed counter lag is 0.37 to 0.40 ns at the slow corner and 0.16 to 0.17 ns at the fast corner,
-within 1.7 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand.
+within 1.7 LSB of the 0.27 ns that the benches apply, so COUNTER_LAG and PHASE_A = 3 stand. With the
+kit's clock gates it is 0.41 and 0.18 ns, within 2.3 LSB.
 
 Shorter bench records
 ---------------------
@@ -562,8 +572,21 @@ where the schedule has 10. Replayed on the CI run's record, the model's log show
 the transistors' rose at 91.5 ns, and a first code of 193 ahead of the ten that match the transistor
 codes (9, 177, 345 and on). The model's first-order loop locks faster than the transistor loop's
 slewing approach, so the early start at 30.37 ns reaches start-valid after the model's ready, and the
-stop with no valid start is coded against it. Neither failure is mended, and the row fails CI until it
-is.
+stop with no valid start is coded against it.
+
+Both come from a model whose loop is one gain from the preset, where the transistor loop starts slowly
+(its delay hardly follows the control near the supply: 8 to 25 ps a cycle for the first 10 cycles at
+every corner of the CI run's tdc records) and then closes fast. The model now has a dead time,
+hold_cycles, for which the line keeps its preset delay after release, and both benches fit it and the
+gain to the record's acquisition: the gain is that of the final approach, from the last cycle beyond two
+windows (156 ps) to the last entry into the one-element window, and the dead time puts the model's entry
+on the record's cycle. Replayed on the four tdc records of the CI run of b08a799 with the changed
+bench, the gains are 0.49, 0.21, 0.26 and 0.38 and the dead times 8.4, 17.8, 12.3 and 5.1 cycles at tt,
+ss_hot, ss_cold and ff_cold; the model's ready comes 0 to 2.6 ns ahead of the transistors' (58.9, 88.9,
+73.9 and 56.4 ns against 61.5, 91.5, 74.0 and 56.4 ns), the early start is ignored at every corner, and
+model agreement reads 1 LSB at each. The dll records of the same run give gains of 0.48, 0.19, 0.28 and
+0.38 for its model, which runs after its own ready. The dll row loop_gain keeps its small-signal
+figure of the settled approach.
 
 Stale flow results
 ------------------

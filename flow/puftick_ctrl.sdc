@@ -2,7 +2,8 @@ set period 2.5
 
 # clocks
 # Each event flag clocks its channel's capture registers. The clock gates need no clocks
-# of their own: clk passes each gate's AND, which carries the gating check.
+# of their own: clk passes each gate, the kit's integrated clock gate cell, which carries the
+# gating check.
 create_clock -name clk -period $period [get_ports clk]
 create_clock -name flag_start -period $period [get_ports flag_start]
 create_clock -name flag_stop -period $period [get_ports flag_stop]

@@ -5,7 +5,8 @@ set dont_use {}
 foreach cell {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2} { lappend dont_use -dont_use $cell }
 
 read_liberty -lib $lib
-read_slang --top puftick_ctrl $::env(PUFTICK_RTL)
+# the clock gates as the kit's integrated clock gate cell
+read_slang -D PUFTICK_KIT_CLOCK_GATE --top puftick_ctrl $::env(PUFTICK_RTL)
 setattr -unset init
 hierarchy -check -top puftick_ctrl
 synth -top puftick_ctrl -flatten

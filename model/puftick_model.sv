@@ -12,7 +12,7 @@ module puftick_model (
 );
 
   localparam int TAPS = 32;
-  localparam int NAMES = 13;
+  localparam int NAMES = 14;
 
   // block figures, read from the file named by +params
   real    period_ps;
@@ -22,6 +22,7 @@ module puftick_model (
   real    clock_offset_ps;
   real    phase_error_ps;
   real    loop_gain;
+  real    hold_cycles;
   real    preset_delay_ps;
   real    window_early_ps, window_late_ps;
   real    jitter_ps;
@@ -81,6 +82,7 @@ module puftick_model (
     else if (name == "window_late_ps") return 10;
     else if (name == "jitter_ps") return 11;
     else if (name == "seed") return 12;
+    else if (name == "hold_cycles") return 13;
     else return -1;
   endfunction
 
@@ -98,6 +100,7 @@ module puftick_model (
     else if (index == 10) return "window_late_ps";
     else if (index == 11) return "jitter_ps";
     else if (index == 12) return "seed";
+    else if (index == 13) return "hold_cycles";
     else return "?";
   endfunction
 
@@ -158,6 +161,7 @@ module puftick_model (
               $fatal(1, "model: %s line %0d: seed %s is not a positive integer", path, line_number, words[1]);
             seed = $rtoi(value);
           end
+          13: hold_cycles = value;
         endcase
       end
     end
@@ -169,6 +173,8 @@ module puftick_model (
       $fatal(1, "model: period_ps %f is not positive", period_ps);
     if (loop_gain <= 0.0 || loop_gain >= 2.0)
       $fatal(1, "model: loop_gain %f lies outside (0, 2), where a first-order loop settles", loop_gain);
+    if (hold_cycles < 0.0)
+      $fatal(1, "model: hold_cycles %f is negative", hold_cycles);
     if (preset_delay_ps <= 0.0 || window_early_ps <= 0.0 || window_late_ps <= 0.0 || jitter_ps < 0.0)
       $fatal(1, "model: preset delay and lock windows must be positive, jitter not negative");
     if (arrival_start_ps < 0.0 || arrival_stop_ps < 0.0)
@@ -200,15 +206,19 @@ module puftick_model (
   end
 
   // first-order loop, from the preset shortest delay
-  // The line's delay, line input to tap 31, moves by loop_gain of its error each reference
-  // cycle toward one period plus the static phase error. Elements past tap 0 scale with it.
-  // Within a femtosecond it is taken as settled, which spares the settled loop any work.
+  // The line's delay, line input to tap 31, stays at its preset for hold_cycles reference cycles
+  // after release (the slow start of a line whose delay hardly follows its control there), then
+  // moves by loop_gain of its error each cycle toward one period plus the static phase error.
+  // Elements past tap 0 scale with it. Within a femtosecond it is taken as settled, which spares
+  // the settled loop any work.
   real  line_delay, last_rise, now;
+  real  awake;
   real  latest_rise, latest_scale;
   logic lock_a, lock_b;
 
   initial begin
     line_delay = 0.0;
+    awake = 0.0;
     last_rise = -1.0;
     latest_rise = -1.0;
     latest_scale = 1.0;
@@ -225,9 +235,14 @@ module puftick_model (
 
     if (pd) begin
       line_delay = preset_delay_ps;
+      awake = 0.0;
       latest_scale = line_delay / locked_delay;
       lock_a <= 1'b0;
       lock_b <= 1'b0;
+    end else if (awake < hold_cycles) begin
+      awake = awake + 1.0;
+      lock_a <= line_delay - locked_delay < window_late_ps;
+      lock_b <= locked_delay - line_delay < window_early_ps;
     end else if (line_delay != locked_delay) begin
       line_delay = line_delay + loop_gain * (locked_delay - line_delay);
       if (line_delay - locked_delay < 1e-3 && locked_delay - line_delay < 1e-3)

@@ -371,11 +371,17 @@ module puftick_clock_gate (
   output logic gclk
 );
 
+`ifdef PUFTICK_KIT_CLOCK_GATE
+  // the kit's integrated clock gate, the same latch and AND in one cell: the flow times its
+  // enable against the rising clock edge, where a separate latch would borrow time from it
+  sg13g2_lgcp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
   logic enable_latched;
 
   always_latch
     if (!clk) enable_latched = enable;
 
   assign gclk = clk & enable_latched;
+`endif
 
 endmodule

@@ -78,6 +78,48 @@ def test_loop_gain_needs_cycles():
         measure.loop_gain([1e-12, 0.5e-12], 30e-12, 600e-12)
 
 
+@pytest.mark.parametrize("gain", [0.07, 0.25, 0.5])
+def test_acquisition_of_a_geometric_lock(gain):
+    # the window crossing is known to a cycle, and a fast loop's final approach spans one or
+    # two, so the gain is within a fifth and the dead time within a cycle of none
+    for first in (-1.2e-9, 0.5e-9):
+        errors = [first * (1 - gain) ** n for n in range(80)]
+        found, hold = measure.acquisition(errors, 78e-12)
+        assert found == pytest.approx(gain, rel=0.2)
+        assert 0.0 <= hold < 1.0
+
+
+def test_acquisition_of_a_held_start():
+    # eight cycles at the first error, then halved each cycle
+    errors = [-1000e-12] * 8 + [-1000e-12 * 0.5 ** n for n in range(1, 20)]
+    gain, hold = measure.acquisition(errors, 78e-12)
+    assert gain == pytest.approx(0.5, rel=0.2)
+    assert hold == pytest.approx(7.0, abs=1.0)
+
+
+def test_acquisition_takes_the_last_entry():
+    # out of the window again on the fourth cycle, so the entry is the fifth and the approach
+    # starts on the fourth
+    errors = [-1000e-12, -400e-12, 60e-12, 200e-12, 90e-12, -30e-12, 10e-12]
+    gain, hold = measure.acquisition(errors, 78e-12)
+    assert gain == pytest.approx(1 - (78 / 200) ** (1 / 1.5))
+    assert hold == pytest.approx(4.5 - math.log(0.078) / math.log(1 - gain))
+
+
+def test_acquisition_of_a_slower_lock_is_lower():
+    fast = [-1000e-12 * 0.5 ** n for n in range(20)]
+    slow = [-1000e-12 * 0.75 ** n for n in range(20)]
+    ratio = measure.acquisition(fast, 78e-12)[0] / measure.acquisition(slow, 78e-12)[0]
+    assert 1.7 < ratio < 2.3
+
+
+def test_acquisition_needs_an_acquisition():
+    with pytest.raises(measure.MeasureError):
+        measure.acquisition([100e-12, 20e-12, 5e-12], 78e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.acquisition([-1e-9, -500e-12, -300e-12], 78e-12)
+
+
 def test_settle_index_finds_the_last_excursion():
     errors = [-500e-12, -100e-12, -10e-12, 30e-12, 5e-12, -3e-12]
     assert measure.settle_index(errors, 23e-12) == 4

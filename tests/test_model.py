@@ -83,6 +83,22 @@ def test_ideal_codes_match_the_ideal_quantiser(tmp_path):
         assert code == measure.ideal_code(start, stop, 100.0, LSB)
 
 
+def test_hold_delays_ready_by_its_cycles(tmp_path):
+    # the loop starts hold_cycles later, so ready rises that many periods later, and the first
+    # conversion after each ready reads the same code
+    readies, codes = [], []
+    for hold in (0.0, 10.0):
+        values = dict(ideal())
+        values["hold_cycles"] = hold
+        events = [(1000.0, "release"), (1000.0, "ready"), (1230.0, "start"), (1230.0 + 4000.0, "stop"),
+                  (20000.0, "end")]
+        record = model.run_model(str(tmp_path), f"hold_{hold:.0f}", values, events)
+        readies.append(record.ready[0])
+        codes.append(model.pair_in_order(record, 1)[0][0])
+    assert readies[1] - readies[0] == pytest.approx(10 * PERIOD)
+    assert codes[0] == codes[1]
+
+
 def test_doubled_tap_moves_dnl_and_inl_by_the_algebra(tmp_path):
     inner = [(PERIOD - 2 * LSB) / 31] * 31
     inner[9] = 2 * LSB
@@ -173,8 +189,9 @@ def test_ideal_file_runs(tmp_path):
     lambda text: text.replace("tap_stop_ps 400 78.125", "tap_stop_ps 400"),
     lambda text: text.replace("tap_start_ps 400 78.125", "tap_start_ps 400 -78.125"),
     lambda text: text + "seed 2\n",
+    lambda text: text.replace("hold_cycles 0", "hold_cycles -1"),
 ], ids=["no file", "missing name", "unknown name", "garbled value", "no value", "short row", "negative tap",
-        "twice"])
+        "twice", "negative hold"])
 def test_bad_parameter_files_stop_the_model(tmp_path, change):
     text = change(ideal_text())
     code, output = model_exit(tmp_path, text)
