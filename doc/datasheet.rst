@@ -132,7 +132,7 @@ code after ready is valid.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole CI run of commit b08a799 on 2026-12-21 (`bash .ci/run` on a clean
+Every figure below is from the whole CI run of commit 6b15927 on 2026-12-21 (`bash .ci/run` on a clean
 clone with an empty HOME and the locked limits beside it), at the corners of the locked limits:
 tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 source column says whether a figure comes from the model, the schematic or the extracted array. The
@@ -143,18 +143,15 @@ that are not met are listed after the tables.
 .. include:: characteristics.rst
 
 In that run the extracted array's element delay at the fastest control was 67.3 ps at ss_cold and
-65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.182 uA,
-0.061 uA of it in the analog blocks and 0.122 uA in the routed logic held in reset. At ff_cold and
-105 C it was 14.8 uA, 11.1 uA of it in the logic, against the 2 uA stretch row. The routed logic had
-800 cells and 80 flip-flops, no routing violation, setup slack of 0.000 ns at the slow corner and
-0.656 ns at the fast corner, and hold slack of 0.257 ns and 0.107 ns. Counter a changed 0.739 ns after
-the logic clock pin at the slow corner and 0.311 ns at the fast corner, and a flag reached the capture
-registers 0.356 ns and 0.146 ns after its pin, which holds the counters' change within 1.63 LSB of the
-design's counter lag of 0.27 ns. The logic bench passed all 1,584 of its checks with no unknown output
-after reset. Mismatch samples 1, 3 and 8 of the dll bench stopped before their DNL in that run (design
-notes, shorter bench records), so the mismatch table holds five samples' DNL. A signoff sim of the dll
-bench with its eight samples on commit 0b61cf2, which re-arms the event latches of an awake sample,
-measured every sample, with phase error 8.1 to 26.0 ps and DNL 0.12 to 0.42 LSB.
+65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.178 uA,
+0.061 uA of it in the analog blocks and 0.117 uA in the routed logic held in reset. At ff_cold and
+105 C it was 14.2 uA, 10.6 uA of it in the logic, against the 2 uA stretch row. The routed logic had
+769 cells with 79 flip-flops and seven of the kit's integrated clock gates, no routing violation, setup
+slack of 0.132 ns at the slow corner and 0.714 ns at the fast corner, and hold slack of 0.242 ns and
+0.101 ns. Counter a changed 0.776 ns after the logic clock pin at the slow corner and 0.325 ns at the
+fast corner, and a flag reached the capture registers 0.360 ns and 0.147 ns after its pin, which holds
+the counters' change within 2.22 LSB of the design's counter lag of 0.27 ns. The logic bench passed
+all 1,584 of its checks with no unknown output after reset.
 
 These rows of the specification are not met in that run.
 
@@ -167,15 +164,10 @@ These rows of the specification are not met in that run.
      - reason
    * - active power at tt
      - 1.5 mW
-     - 1.970 mW
-     - 1.383 mW of analog power and 0.587 mW in the routed logic, two thirds of it its free-running
-       part by a report_power estimate (design notes, size and power of the routed logic, and analog power).
-   * - model codes against transistor codes
-     - 1 LSB
-     - not measured at tt and ss_hot
-     - The record's approach gave the model a loop gain outside its range at tt, and at ss_hot the
-       model locked before the early start was processed and coded one event too many (design notes,
-       model agreement after ready).
+     - 1.960 mW
+     - 1.383 mW of analog power and 0.577 mW in the routed logic, two thirds of it its free-running
+       part by a report_power estimate of the earlier cut (design notes, size and power of the routed
+       logic, and analog power).
    * - phase error over the eight mismatch samples at tt
      - 23 ps
      - 26.0 ps (sample 2) and 25.4 ps (sample 5)
@@ -190,7 +182,7 @@ These rows of the specification are not met in that run.
      - 3.9% at most at the lock point.
    * - power-down current, fast at 105 C (stretch)
      - 2 uA
-     - 14.8 uA
+     - 14.2 uA
      - The routed logic's leakage.
 
 Timing

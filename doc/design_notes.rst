@@ -492,6 +492,10 @@ estimate from report_power, and the logic has not been run as transistors. Most 
 free-running part (67%), the 12 flip-flops on the reference clock and the seven clock gates'
 latches with the tree that drives them, against the plan's 0.22 mW.
 
+As transistors in the power bench, the rebuilt netlist drew 0.587 mW in the whole CI run of b08a799,
+and the same logic with the kit's integrated clock gates in place of the latch and AND (769 cells)
+drew 0.577 mW in the whole CI run of 6b15927. No report_power estimate was made of the latter.
+
 Setup slack at the slow corner
 ------------------------------
 
@@ -515,7 +519,8 @@ enable and gave 801 cells on an earlier cut, so it was not kept.
 The clock gates are now the kit's integrated clock gate, sg13g2_lgcp_1, the same latch and AND in one
 cell, which the flow times as a clock gating check of the enable against the rising clock edge, so no
 input borrows. The RTL keeps the behavioural gate for simulation, and synthesis maps the gate to the
-cell. Make flow of that logic (flow/run.sh in a fresh folder, then the flow bench on it) gives a
+cell. Make flow of that logic (flow/run.sh in a fresh folder, then the flow bench on it, and the
+same in the whole CI runs of aa13bbc and 6b15927) gives a
 setup slack of 0.132 ns at the slow corner and 0.714 ns at the fast corner, hold slack 0.242 and 0.101
 ns, no route violation, 769 routed cells with 79 flip-flops and 7 clock gates, and an alignment of
 2.22 LSB. The kit's platform lists the cell as one the flow may not insert; the flow keeps an
@@ -586,7 +591,8 @@ ss_hot, ss_cold and ff_cold; the model's ready comes 0 to 2.6 ns ahead of the tr
 73.9 and 56.4 ns against 61.5, 91.5, 74.0 and 56.4 ns), the early start is ignored at every corner, and
 model agreement reads 1 LSB at each. The dll records of the same run give gains of 0.48, 0.19, 0.28 and
 0.38 for its model, which runs after its own ready. The dll row loop_gain keeps its small-signal
-figure of the settled approach.
+figure of the settled approach. In the whole CI runs of aa13bbc and 6b15927 the tdc bench printed a
+model agreement of 1 LSB at all four corners, with the same model codes as the replay.
 
 Stale flow results
 ------------------

@@ -3,11 +3,10 @@ Simulation cost
 
 Every bench runs ngspice on one thread with the KLU solver, gear integration and the default relative
 tolerance, and saves only the nodes it measures. The times below are the elapsed times of single runs in
-the whole CI run of commit b08a799 (`bash .ci/run` on a clean clone with an empty HOME and the locked
+the whole CI run of commit 6b15927 (`bash .ci/run` on a clean clone with an empty HOME and the locked
 files beside it) on 2026-12-21, with eight or more runs sharing the machine's eight cores, so each is
-close to that run's CPU time. From its 56th minute nine more dll runs of a check outside CI shared the
-machine, which lengthened the tdc and power runs then in progress. The dll, tdc, power and pd benches
-simulate the extracted array; the block benches simulate schematic cells.
+close to that run's CPU time. Nothing outside CI ran on the machine during it. The dll, tdc, power and
+pd benches simulate the extracted array; the block benches simulate schematic cells.
 
 .. list-table::
    :header-rows: 1
@@ -18,54 +17,58 @@ simulate the extracted array; the block benches simulate schematic cells.
      - limit
    * - dll, four corners
      - 136.5 ns from pd release, the jitter decks and the model
-     - 18.6 to 20.9 min
+     - 20.2 to 21.9 min
      - 40 min
    * - dll, eight mismatch samples at tt
      - a line-only search, then 69 ns from an awake start, no jitter decks or model
-     - 10.7 to 12.0 min
+     - 9.1 to 12.5 min (12.2 to 12.5 for the first four, beside the flow and the tests)
      - 40 min
    * - tdc, four corners
      - from pd release to the last code after ready, the extracted array and the logic in d_cosim, then the model
-     - 36.1 to 42.5 min (ff_cold the longest)
+     - 36.3 to 41.4 min (ff_cold the longest)
      - 70 min
    * - power, tt
-     - 170 ns of the macro and, beside it, 140 ns of the routed logic as 6,994 transistors
-     - 39.0 min
+     - 170 ns of the macro (28.4 min) and, beside it, 140 ns of the routed logic as 6,856 transistors (37.7 min)
+     - 37.8 min on two cores
      - 70 min
    * - pd, tt and ff_cold at 105 C
      - 20 ns, then the routed logic in reset
-     - 2.8 to 3.0 min
+     - 2.0 to 2.3 min
      - 30 min
    * - line, four corners
      - fast and slowest control, lock search, held rows
-     - 2.7 to 3.8 min
+     - 1.8 to 2.3 min
      - 30 min
    * - pump, four corners
      - pfd and pump at lock, three feedback skews, then the model on an ideal line
-     - 0.8 to 2.4 min
+     - 2.3 to 2.6 min
      - 5 min
    * - latch, eight mismatch samples at tt
      - decision and flip-point searches
-     - 0.2 to 1.4 min
+     - 0.8 to 1.1 min
      - 30 min
    * - pfd, cp, evin, clkin
      - block benches
-     - 0.2 to 1.9 min each
+     - 0.2 to 1.7 min each
      - 30 min
    * - logic and flow
      - the logic bench and reset test in Icarus, and the reports of make flow
      - a few seconds
      - 30 and 5 min
 
-The power bench runs its two decks side by side, so it holds two cores for the length of the longer.
+CI draws the layouts first (a few seconds) and then starts both configurations at once, beside the tests
+(2.2 minutes) and make flow (8.1 minutes beside the runs), whose routed logic the macro's power, pd and
+flow benches first read 21 minutes into the run. The array's configuration passed its DRC, LVS,
+extraction, its row and its layout fault within its first 9 minutes. In the macro's configuration the
+four dll corners and four samples took the eight workers first, the other four samples followed at 12.4
+to 12.7 minutes, and the tdc runs started as the dll corners ended, at 20.5 to 21.8 minutes. The tdc run
+at ff_cold ended at 63.2 minutes and the power run at 59.6. The three planted faults of the macro then
+took 6.9 minutes (four line runs for the element fault, two at a time, the longest 4.0 minutes at
+ss_cold; four pump runs for the charge pump fault; the logic bench for the coarse select). The whole run
+took 70.1 minutes of wall time against the 75-minute budget. Counted as the runs' elapsed times, the
+macro's runs took about 434 CPU minutes and its faults 21, and with the array's configuration, the flow
+and the tests the run took about 470 CPU minutes against the 500 of the budget. Its longest chain is the
+dll corner runs followed by the tdc run at ff_cold and the element fault's line runs.
 
-Before sign-off, CI runs the tests and draws the layouts while make flow builds the routed logic on
-every core, and the macro's configuration starts once that flow is done, 5.0 minutes into the run. The
-array's configuration starts at once and passed its DRC, LVS, extraction, its row and its layout fault
-within the first 15 minutes. In the macro's configuration the four dll corners and four samples took the
-eight workers first, the other four samples followed at 16.5 minutes, and the tdc runs started as the
-dll corners ended, at 23.6 to 25.9 minutes. The tdc run at ff_cold ended at 68 minutes and the power run
-at 66. The three planted faults of the macro then took 5.5 minutes (four line runs for the element
-fault, four pump runs for the charge pump fault and the logic bench for the coarse select). The whole
-run took 73.9 minutes of wall time against the 75-minute budget, about 480 CPU minutes by the table
-above. Its longest chain is the dll corner runs followed by the tdc run at ff_cold and the faults.
+In the whole CI run of commit aa13bbc, where the macro's configuration waited for make flow and the
+tests, the dll runs started 4.5 minutes into the run and the whole run took 75.6 minutes.

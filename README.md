@@ -23,7 +23,7 @@ opposite reference edges give the coarse code, and the output is stop minus star
 
 ## Results
 
-The figures below are from the whole CI run of commit b08a799 (`bash .ci/run` on a clean clone with an
+The figures below are from the whole CI run of commit 6b15927 (`bash .ci/run` on a clean clone with an
 empty HOME and the locked files beside it) on 2026-12-21, at the corners of the locked limits: tt
 (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except
 where a row names another run. The dll, tdc, power and pd figures are from the extracted array
@@ -37,14 +37,14 @@ figure by corner.
 | DLL static phase error (dll, extracted) | 23 ps | 13.2 | 3.9 | 20.5 | 17.7 |
 | phase error over mismatch, worst of 8 samples (dll, extracted, project row) | 23 ps | 26.0 (sample 2) and 25.4 (sample 5), not met | | | |
 | fine-code DNL, worst bin (dll, extracted) | 0.5 LSB | 0.16 | 0.06 | 0.25 | 0.22 |
-| DNL over mismatch, worst of 8 samples (dll, extracted, signoff sim of 0b61cf2) | 0.5 LSB | 0.42 | | | |
+| DNL over mismatch, worst of 8 samples (dll, extracted) | 0.5 LSB | 0.42 | | | |
 | INL over 80 ns (dll, model) | 1 LSB | 0.15 | 0.07 | 0.24 | 0.21 |
 | single-shot precision (dll, model) | 40 ps | 32.1 | 32.2 | 32.6 | 32.5 |
 | wake-up, pd release to ready (tdc, extracted) | 500 ns | 59 | 90 | 72 | 54 |
 | first code after ready (tdc, extracted) | 1 LSB | 0 | 0 | 1 | 0 |
 | eight codes against the ideal quantiser (tdc, extracted) | 1 LSB | 1 | 1 | 1 | 1 |
 | conversions missing or more than 1 LSB off (tdc, extracted) | 0 | 0 | 0 | 0 | 0 |
-| model codes against transistor codes (tdc, model and extracted) | 1 LSB | not measured | not measured | 1 | 1 |
+| model codes against transistor codes (tdc, model and extracted) | 1 LSB | 1 | 1 | 1 | 1 |
 | code shift under a 50 mV supply step (tdc, extracted, stretch) | 1 LSB | 1 | 0 | 1 | 1 |
 | loop gain per cycle (dll, extracted) | 0.15 to 0.5 | 0.22 | 0.29 | 0.29 | 0.25 |
 | element delay, fastest control (array configuration, extracted) | 78.125 ps max | | 65.6 | 67.3 | |
@@ -53,38 +53,33 @@ figure by corner.
 | charge pump UP against DN over the control range (cp, project row) | 2.3% | 23.1 | 19.5 | 24.7 | 27.5, all not met |
 | INL on an ideal line with the pfd and pump's static error (pump, model, project row) | 1 LSB | 0.15 | 0.05 | 0.10 | 0.35 |
 | analog power, locked, 10 MHz conversions (power, extracted) | | 1.383 mW | | | |
-| routed logic power, same conversions (power, logic as transistors) | | 0.587 mW | | | |
-| active power (power) | 1.5 mW | 1.970, not met | | | |
-| power-down current (pd, extracted and routed logic) | 0.5 uA | 0.182 | | | |
-| power-down current at 105 C (pd, stretch) | 2 uA | | | | 14.8, not met |
+| routed logic power, same conversions (power, logic as transistors) | | 0.577 mW | | | |
+| active power (power) | 1.5 mW | 1.960, not met | | | |
+| power-down current (pd, extracted and routed logic) | 0.5 uA | 0.178 | | | |
+| power-down current at 105 C (pd, stretch) | 2 uA | | | | 14.2, not met |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | | |
-| routed logic: violations, setup and hold slack (flow) | 0, 0 ns, 0 ns | 0, 0.000, 0.107 | | | |
-| counters' change against the counter lag (flow, project row) | 4 LSB | 1.63 | | | |
+| routed logic: violations, setup and hold slack (flow) | 0, 0 ns, 0 ns | 0, 0.132, 0.101 | | | |
+| counters' change against the counter lag (flow, project row) | 4 LSB | 2.22 | | | |
 
 The main function holds at every corner on the extracted array: the tdc bench converts all ten
 intervals within 1 LSB of an ideal quantiser whose zero is the converter's own code edge, ignores a
 start before ready and gives no code for a stop without a valid start, and the model given the same
-record's block figures codes the same intervals within 1 LSB of the transistors. The array's
-configuration ended SIGNOFF PASS in that run. In the macro's configuration, mismatch samples 1, 3 and 8
-of the dll bench stopped after their phase error, because their awake start left the start channel's
-event latch set, so their DNL was not measured and the run ended SIGNOFF FAIL (design notes, shorter
-bench records). The bench now re-arms both channels at the start of a sample, and a `signoff sim` of
-the dll bench at tt with its eight samples on commit 0b61cf2 measured every sample: phase error 8.1 to
-26.0 ps and DNL 0.12 to 0.42 LSB. No whole CI run was made on that commit. The model's agreement was not measured at tt and ss_hot: at
-tt the record gave the model a loop gain of -0.43, outside the first-order loop's range, and at ss_hot
-the model, which locks faster than the transistors, took the early start as valid and coded 11 events
-where the schedule has 10 (design notes, model agreement after ready). That
-row held at every corner before and fails CI until it is mended. All three planted faults of the macro
-and the array's layout fault were caught. The run took 75 minutes of wall time (doc/simulation_cost.rst).
+record's block figures codes the same intervals within 1 LSB of the transistors. The model's loop now
+holds its preset for a dead time after release and then closes with the gain of the record's final
+approach, both fitted to the record's acquisition, so its ready comes 0 to 2.6 ns ahead of the
+transistors' (design notes, model agreement after ready). The array's configuration ended SIGNOFF PASS and
+the macro's SIGNOFF OPEN: every row that failed is on signoff/pending, and all three planted faults of
+the macro and the array's layout fault were caught. The run's wall time and CPU time are in
+doc/simulation_cost.rst.
 
 The control logic is synthesised by Yosys (flow/synth.tcl) and placed and routed by the kit's stock
-OpenROAD flow (flow/run.sh) at 400 MHz with the slow and fast corners and a 5% derate. It has 800 cells
-and 80 flip-flops, routes with no violation, and meets setup and hold with 0.000 ns and 0.107 ns of
-slack, short of the 0.1 ns margin that the plan holds (design notes, setup slack at the slow corner).
-The routed logic, 6,994 transistors, is simulated as transistors in the pd bench and, beside the analog
-deck on the model's record of its inputs, in the power bench. There, at tt, the logic drew 0.587 mW and
-the macro 1.970 mW against the active power row of 1.5 mW (design notes, size and power of the routed
-logic, and analog power).
+OpenROAD flow (flow/run.sh) at 400 MHz with the slow and fast corners and a 5% derate. It has 769 cells
+with 79 flip-flops and seven of the kit's integrated clock gates, routes with no violation, and keeps
+0.132 ns of setup slack and 0.101 ns of hold slack, within the 0.1 ns margin that the plan holds (design
+notes, setup slack at the slow corner). The routed logic, 6,856 transistors, is simulated as transistors
+in the pd bench and, beside the analog deck on the model's record of its inputs, in the power bench.
+There, at tt, the logic drew 0.577 mW and the macro 1.960 mW against the active power row of 1.5 mW
+(design notes, size and power of the routed logic, and analog power).
 
 The static phase error holds its row at every corner but misses the plan's 12 ps target, and misses the
 row on two of the eight mismatch samples. Three feedback holds of the pump's dump node were built and
@@ -118,9 +113,9 @@ Two commands do all the set-up on a fresh machine with the tools listed below.
 | `make tdc` | draws the array and bias block, then runs the whole macro on the extracted array at the typical corner from power-down release and prints its codes |
 | `make test` | passes the tests: the measurement code (pytest) and the control logic (Icarus) |
 
-`bash .ci/run` runs what CI runs: the tests, the layout scripts and the logic through the OpenROAD
-flow (`make flow`), then `signoff run` on each configuration in signoff/ (both at once), then prints the
-open items of signoff/pending. `make datasheet SPEC=FOLDER` writes the datasheet's tables and plots from
+`bash .ci/run` runs what CI runs: the layout scripts, then `signoff run` on each configuration in
+signoff/ (both at once) beside the tests and the logic through the OpenROAD flow (`make flow`), then
+prints the open items of signoff/pending. `make datasheet SPEC=FOLDER` writes the datasheet's tables and plots from
 the run folders of a whole `signoff run`.
 
 ## Sign-off
