@@ -486,8 +486,8 @@ def ideal_line(phase_error_ps):
     row = [arrival + 100.0] + [element] * (TAPS - 1)
     return {"period_ps": PERIOD_PS, "tap_start_ps": list(row), "tap_stop_ps": list(row), "arrival_start_ps": arrival,
             "arrival_stop_ps": arrival, "clock_offset_ps": PHASE_A * LSB_PS, "phase_error_ps": phase_error_ps,
-            "loop_gain": 0.3, "hold_cycles": 0.0, "preset_delay_ps": 1280.0, "window_early_ps": LSB_PS, "window_late_ps": LSB_PS,
-            "jitter_ps": 0.0, "seed": SEED}
+            "loop_gain": 0.3, "hold_cycles": 0.0, "preset_delay_ps": 1280.0, "window_early_ps": LSB_PS,
+            "window_late_ps": LSB_PS, "jitter_ps": 0.0, "seed": SEED}
 
 
 def reference_before(when, first=REFERENCE_EDGE_PS * 1e-12, period=PERIOD_PS * 1e-12):

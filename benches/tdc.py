@@ -325,9 +325,10 @@ def model_agreement(run, wave, insertion, aperture, vctrl, origin, conversions, 
 
 
 def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
-    """The model's parameters from this record: locked taps ahead of the main start, the loop
-    gain from the acquisition after release, the latch aperture and row insertions already measured, and the element's
-    jitter. The lock windows are not in this record, so each is one element."""
+    """The model's parameters from this record: locked taps ahead of the main start, the loop's
+    gain and dead time from the acquisition after release, the latch aperture and row insertions
+    already measured, and the element's jitter. The lock windows are not in this record, so each
+    is one element."""
     time = wave["time"]
     vdd = run.vdd
     band = 0.2 * vdd
@@ -347,7 +348,7 @@ def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
     try:
         gain, hold = measure.acquisition([e - settled for _, e in pairs], LSB)
     except measure.MeasureError as error:
-        print(f"model_agreement_lsb: no loop gain for the model ({error})", file=sys.stderr)
+        print(f"model_agreement_lsb: no acquisition for the model ({error})", file=sys.stderr)
         return None
 
     periods = []
@@ -362,8 +363,8 @@ def model_parameters(run, wave, insertion, aperture, vctrl, main_start):
         periods.append((model.reference_before(entry), period_edges))
 
     jitter = element_jitter(run, vctrl)
-    parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "hold_cycles": hold, "jitter_ps": jitter * 1e12, "seed": model.SEED,
-                  "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12,
+    parameters = {"period_ps": PERIOD * 1e12, "loop_gain": gain, "hold_cycles": hold, "jitter_ps": jitter * 1e12,
+                  "seed": model.SEED, "phase_error_ps": settled * 1e12, "preset_delay_ps": (PERIOD + pairs[0][1]) * 1e12,
                   "window_early_ps": model.LSB_PS, "window_late_ps": model.LSB_PS}
     for row, delay in zip(("start", "stop"), insertion):
         parameters[f"tap_{row}_ps"], parameters[f"arrival_{row}_ps"] = model.tap_delays(periods, [delay] * TAPS,

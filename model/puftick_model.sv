@@ -239,15 +239,15 @@ module puftick_model (
       latest_scale = line_delay / locked_delay;
       lock_a <= 1'b0;
       lock_b <= 1'b0;
-    end else if (awake < hold_cycles) begin
-      awake = awake + 1.0;
-      lock_a <= line_delay - locked_delay < window_late_ps;
-      lock_b <= locked_delay - line_delay < window_early_ps;
-    end else if (line_delay != locked_delay) begin
-      line_delay = line_delay + loop_gain * (locked_delay - line_delay);
-      if (line_delay - locked_delay < 1e-3 && locked_delay - line_delay < 1e-3)
-        line_delay = locked_delay;
-      latest_scale = line_delay / locked_delay;
+    end else begin
+      if (awake < hold_cycles)
+        awake = awake + 1.0;
+      else if (line_delay != locked_delay) begin
+        line_delay = line_delay + loop_gain * (locked_delay - line_delay);
+        if (line_delay - locked_delay < 1e-3 && locked_delay - line_delay < 1e-3)
+          line_delay = locked_delay;
+        latest_scale = line_delay / locked_delay;
+      end
 
       // lock samplers, in window on either side of the settled error
       lock_a <= line_delay - locked_delay < window_late_ps;
