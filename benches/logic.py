@@ -134,6 +134,7 @@ def main():
 
     failures = 0
     checks = 0
+    edge_failures = 0
     for name, shift in OFFSETS.items():
         path = os.path.join(directory, f"logic_{name}.params")
         with open(path, "w") as handle:
@@ -147,11 +148,15 @@ def main():
         run_failures = figure_of(output, "failures")
         if run_checks == 0:
             raise BenchError(f"the {name} run made no check")
+        if figure_of(output, "ready_edge_checks") == 0:
+            raise BenchError(f"the {name} run made no check across ready's rise")
         figure(f"failures_{name}", run_failures)
         failures += run_failures
         checks += run_checks
+        edge_failures += figure_of(output, "ready_edge_failures")
     figure("checks", checks)
     figure("failures", failures)
+    figure("ready_edge_failures", edge_failures)
 
     output = simulate(directory, reset, "tb_reset", [f"+params={PARAMS}"])
     if figure_of(output, "reset_samples") == 0:

@@ -109,3 +109,15 @@ def test_repeated_figure_fails():
     output = text("logic_bench_output.txt") + "failures = 0\n"
     with pytest.raises(logic.BenchError):
         logic.figure_of(output, "failures")
+
+
+def test_ready_edge_figures_are_read():
+    output = text("logic_ready_edge_output.txt")
+    assert logic.figure_of(output, "ready_edge_checks") == 1596
+    assert logic.figure_of(output, "ready_edge_failures") == 212
+    assert logic.figure_of(output, "failures") == 212
+
+
+def test_run_without_ready_edge_figures_fails():
+    with pytest.raises(logic.BenchError):
+        logic.figure_of(text("logic_bench_output.txt"), "ready_edge_failures")

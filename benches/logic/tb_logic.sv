@@ -8,6 +8,10 @@ module tb_logic;
   localparam int  WAKE_CYCLES = 200;
   localparam real DEAD_TIME = 12000.0;
 
+  // an event this close before ready rises may be taken or ignored
+  localparam real READY_WINDOW = 2000.0;
+  localparam real PAIR = 2700.0;
+
   logic       clk_ref = 1'b0;
   logic       pd = 1'b1;
   logic       start = 1'b0;
@@ -105,9 +109,29 @@ module tb_logic;
     end
   endtask
 
+  // pairs across ready's rise keep their own record of valid pulses
+  real ready_at = 0.0;
+  bit  sweeping = 1'b0;
+  int  sweep_codes [$];
+  bit  sweep_over [$];
+  int  edge_checks = 0;
+  int  edge_failures = 0;
+
+  always @(posedge ready) ready_at = $realtime;
+
+  task automatic edge_check(input string what, input bit condition);
+    edge_checks++;
+    check(what, condition);
+    if (!condition) edge_failures++;
+  endtask
+
   // every valid is owned by the oldest stop still waiting
   always @(negedge model.clk_logic) begin
-    if (valid === 1'b1) begin
+    if (valid === 1'b1 && sweeping) begin
+      valids++;
+      sweep_codes.push_back(code);
+      sweep_over.push_back(over);
+    end else if (valid === 1'b1) begin
       valids++;
       if (expected_codes.size() == 0)
         fail($sformatf("valid with code %0d and no stop to own it", code));
@@ -176,7 +200,7 @@ module tb_logic;
     fire_stop(stop_at, name);
   endtask
 
-  real base, here;
+  real base, here, release_at, wake;
   int  count;
 
   initial begin
@@ -282,8 +306,75 @@ module tb_logic;
     end
     end_group(12);
 
+    // a start and stop pair across ready's rise, each pair from its own release, its stop from
+    // 20 ns before ready to 3 ns after it in 50 ps steps, then one more pair after ready
+    power_up(5 * PERIOD / 16.0);
+    release_at = $realtime;
+    wait_ready("ready's rise");
+    wake = ready_at - release_at;
+    sweeping = 1'b1;
+    for (int step = 0; step <= 460; step++) begin
+      real   start_at, stop_at, next_start, next_stop;
+      int    ideal, next_ideal, taken;
+      bit    start_ignored, start_taken, stop_ignored, stop_taken;
+      string name;
+      pd = 1'b1;
+      sweep_codes.delete();
+      sweep_over.delete();
+      repeat (8) @(posedge clk_ref);
+      release_at = $realtime + 5 * PERIOD / 16.0;
+      stop_at = release_at + wake - 20000.0 + 50.0 * step;
+      start_at = stop_at - PAIR;
+      name = $sformatf("pair with its stop %0.2f ns from ready", (stop_at - release_at - wake) / 1000.0);
+      fork
+        begin
+          wait_until(release_at);
+          pd = 1'b0;
+        end
+        begin
+          wait_until(start_at);
+          start = 1'b1;
+          wait_until(stop_at);
+          stop = 1'b1;
+        end
+      join
+      wait_ready(name);
+      edge_check($sformatf("%s: ready %0.1f ps after release, %0.1f at the first", name, ready_at - release_at, wake),
+                 ready_at - release_at - wake < 2.0 && wake - (ready_at - release_at) < 2.0);
+
+      next_start = next_at((start_at + DEAD_TIME > $realtime ? start_at + DEAD_TIME : $realtime) + 1000.0,
+                           zero, 0.35 + (step % 32));
+      next_stop = next_start + 100.45 * LSB;
+      wait_until(next_start);
+      start = 1'b1;
+      wait_until(next_stop);
+      stop = 1'b1;
+      #(20000.0);
+
+      start_ignored = start_at < ready_at - READY_WINDOW;
+      start_taken = start_at >= ready_at;
+      stop_ignored = stop_at < ready_at - READY_WINDOW;
+      stop_taken = stop_at >= ready_at;
+      ideal = stamp(stop_at) - stamp(start_at);
+      next_ideal = stamp(next_stop) - stamp(next_start);
+      taken = sweep_codes.size() - 1;
+      edge_check($sformatf("%s: %0d valid pulses, the pair %s", name, sweep_codes.size(),
+                           (start_taken && stop_taken) ? "taken" : (start_ignored || stop_ignored) ? "ignored" : "either"),
+                 sweep_codes.size() >= 1 && sweep_codes.size() <= 2
+                 && !(taken == 1 && (start_ignored || stop_ignored)) && !(taken == 0 && start_taken && stop_taken));
+      if (taken == 1)
+        edge_check($sformatf("%s: code %0d over %b, ideal %0d", name, sweep_codes[0], sweep_over[0], ideal),
+                   sweep_codes[0] - ideal <= 1 && ideal - sweep_codes[0] <= 1 && !sweep_over[0]);
+      if (taken >= 0)
+        edge_check($sformatf("%s: next code %0d over %b, ideal %0d", name, sweep_codes[taken], sweep_over[taken], next_ideal),
+                   sweep_codes[taken] == next_ideal && !sweep_over[taken]);
+    end
+    sweeping = 1'b0;
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    $display("ready_edge_checks = %0d", edge_checks);
+    $display("ready_edge_failures = %0d", edge_failures);
     $finish;
   end
 
