@@ -126,8 +126,12 @@ phase detector's reference input is held until the first line edge arrives so th
 below one period, and the loop lengthens the line to one period. At ff_cold the first corrections
 carry the line about 1 ns past one period before it settles, and at tt about 0.2 ns (lock transient
 below), far from the two periods at which it could lock on a harmonic. ready rises after eight consecutive
-in-window cycles of both lock samplers and falls at pd. Events before ready are ignored, and the first
-code after ready is valid.
+in-window cycles of both lock samplers and falls at pd.
+
+An event counts only if its flag reaches the logic's first synchroniser stage after the clock edge that
+raises ready. A start or stop 2 ns or more before ready rises is ignored, one after ready rises is
+converted, and one in the last 2 ns before ready is either ignored or converted with a valid code. A
+stop whose start was ignored gives no valid pulse, and the first code after ready is valid.
 
 Electrical characteristics
 --------------------------
@@ -218,6 +222,9 @@ Timing
    * - wake-up, pd release to ready
      - 500 ns max
      - per corner in the table above
+   * - event before ready
+     - ignored 2 ns or more ahead of ready
+     - converted once ready has risen
    * - pd
      - asynchronous
      - the logic leaves reset through a two-stage synchroniser

@@ -423,6 +423,38 @@ is the latest start, and one from the same cycle is ordered by the two stamps, a
 into the start register two cycles after its stamp, so that a stop of the same cycle still finds the
 start before it there.
 
+Events around ready's rise
+--------------------------
+
+Nothing keeps events away while the macro wakes. The logic bench places a start and stop pair 2.7 ns
+apart across ready's rise, each pair after its own release, with the stop from 20 ns before ready to
+3 ns after it in 50 ps steps (461 pairs), and one more pair after ready. Run on the earlier logic with
+the model's ideal line at the nominal counter offset, the 46 pairs whose stop came 7.60 to 5.35 ns
+before ready gave a valid code of 640 to 668 where their own was 34 or 35, and 166 pairs whose start
+came 2 ns or more before ready gave a valid pulse (212 failures).
+
+The logic's registers in the pair whose stop came 7.25 ns before ready show both causes. The stop's
+event cycle saw ready low, so the code register kept its reset value instead of the stop's stamp. In
+the next cycle ready was high, so the difference was taken from that value, 0 less the start's stamp
+of 360, which is code 664. The start, stamped before ready, moved into the start register in the cycle
+after ready rose and was marked valid, and the stop had also taken it as the start of the cycle before
+its own.
+
+Each event is now qualified with ready as it stood when its flag was first sampled. After ready the
+lock count starts again from zero and stops at three, so a channel's stages can test whether ready
+had risen before that sample, two cycles back from the event's own cycle and three from the cycle
+after it. An event before ready is still re-armed, but it reaches no stamp, code, start register or
+valid pulse. The sweep then passed at all three counter offsets, with the rest of the logic bench and
+the reset test.
+
+An event counts if its flag reaches the first synchroniser stage after the clock edge that raises
+ready. In the routed logic at the slow corner (OpenSTA on the flow's routed parasitics, no derate),
+ready leaves the logic 1.181 ns after the clock pin, the first stages are clocked 0.352 ns after it,
+and a flag reaches them 0.352 ns after its own pin, against 0.499, 0.149 and 0.145 ns at the fast
+corner. With the row clock's 0.32 ns after the event pin (tdc at ss_hot, above) and the stage's setup
+time of 0.196 ns, an event up to about 1.7 ns ahead of ready can be taken at the slow corner. The
+datasheet gives 2 ns, and the bench holds that window.
+
 Size and power of the routed logic
 ----------------------------------
 

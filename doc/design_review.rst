@@ -261,3 +261,23 @@ Review of the array layout plan
      - dll over the eight samples
      - run, not met while F1 is open: the wrap bin is 0.07 to 0.25 LSB over the corners (ss_cold
        0.25, ff_cold 0.22) and dnl_mismatch 0.40 at worst, within its 0.5 LSB row
+
+Findings on the landed logic
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - A stop just before ready gave a valid code 438 LSB off, and starts before ready were coded.
+     - first code
+     - Each event qualified with ready at its flag's first sample.
+     - logic, ready_edge
+     - run, met

@@ -25,10 +25,13 @@ module puftick_ctrl #(
   logic       rst_n;
   logic       clk_acquire;
 
-  // the reset synchroniser and the lock path run only until ready, which falls only through reset
+  // the reset synchroniser and the lock path run only until ready has stood three cycles, and
+  // ready falls only through reset
+  logic [2:0] lock_count;
+
   puftick_clock_gate acquire_gate (
     .clk    (clk),
-    .enable (!ready),
+    .enable (!ready || lock_count != 3'd3),
     .gclk   (clk_acquire)
   );
 
@@ -88,7 +91,6 @@ module puftick_ctrl #(
 
   // lock count
   logic [1:0] lock_sync_a, lock_sync_b;
-  logic [2:0] lock_count;
 
   always_ff @(posedge clk_acquire or negedge rst_n)
     if (!rst_n) begin
@@ -99,16 +101,28 @@ module puftick_ctrl #(
       lock_sync_b <= {lock_sync_b[0], lock_b};
     end
 
+  // After ready the count starts again from zero and stops at three, the cycles since ready.
   always_ff @(posedge clk_acquire or negedge rst_n)
     if (!rst_n) begin
       lock_count <= '0;
       ready      <= 1'b0;
+    end else if (ready) begin
+      lock_count <= lock_count + 3'd1;
     end else if (lock_sync_a[1] && lock_sync_b[1]) begin
       lock_count <= lock_count + 3'd1;
       if (lock_count == 3'd7) ready <= 1'b1;
     end else begin
       lock_count <= '0;
     end
+
+  // ready as it stood when an event's flag was first sampled
+  // An event counts only if ready rose before that sample. Seen from the event's own cycle that
+  // is two cycles back, and from the cycle after it three, so an event before ready never
+  // reaches the stamps, the code or valid, whichever cycle ready rises in.
+  logic ready_at_flag, ready_at_flag_late;
+
+  assign ready_at_flag      = ready && lock_count >= 3'd2;
+  assign ready_at_flag_late = ready && lock_count == 3'd3;
 
   // channel clock gates
   // Each channel clock runs only while one of its registers would change. The gate opens on
@@ -145,7 +159,7 @@ module puftick_ctrl #(
       start_second <= start_first;
       start_seen   <= start_second;
       rearm_start  <= start_event;
-      start_move   <= rearm_start;
+      start_move   <= rearm_start && ready_at_flag_late;
     end
 
   // stamps from the row latches, which hold until re-armed
@@ -166,21 +180,20 @@ module puftick_ctrl #(
   );
 
   // the start's stamp, then two cycles later the latest valid start
-  // A start before ready leaves start-valid low, and ready falls only through reset, so the
-  // start time is clocked only for starts after ready. The start time waits two cycles so that
-  // a stop of the same cycle still finds the start before it there.
+  // Only starts after ready are stamped, and ready falls only through reset. The start time
+  // waits two cycles so that a stop of the same cycle still finds the start before it there.
   logic [9:0] start_stamp, start_time;
   logic       start_valid, clk_start_stamp, clk_start_time;
 
   puftick_clock_gate start_stamp_gate (
     .clk    (clk),
-    .enable (start_event),
+    .enable (start_event && ready_at_flag),
     .gclk   (clk_start_stamp)
   );
 
   puftick_clock_gate start_time_gate (
     .clk    (clk),
-    .enable (start_move && ready),
+    .enable (start_move),
     .gclk   (clk_start_time)
   );
 
@@ -207,14 +220,14 @@ module puftick_ctrl #(
 
   puftick_clock_gate age_gate (
     .clk    (clk),
-    .enable ((start_move && ready) || (age_tick && age != 3'd7)),
+    .enable (start_move || (age_tick && age != 3'd7)),
     .gclk   (clk_age)
   );
 
   always_ff @(posedge clk_age or negedge rst_n)
     if (!rst_n)
       age <= 3'd7;
-    else if (start_move && ready)
+    else if (start_move)
       age <= 3'd0;
     else
       age <= age + 3'd1;
@@ -246,16 +259,16 @@ module puftick_ctrl #(
       stop_seen       <= stop_second;
       rearm_stop      <= stop_event;
       if (stop_event) begin
-        start_same  <= start_event;
-        start_early <= rearm_start;
+        start_same  <= start_event && ready_at_flag;
+        start_early <= rearm_start && ready_at_flag_late;
       end
-      stop_difference <= rearm_stop && ready;
+      stop_difference <= rearm_stop && ready_at_flag_late;
       valid           <= stop_difference && (start_valid || use_new_start);
     end
 
   puftick_clock_gate code_gate (
     .clk    (clk),
-    .enable ((stop_event && ready) || stop_difference),
+    .enable ((stop_event && ready_at_flag) || stop_difference),
     .gclk   (clk_code)
   );
 
