@@ -455,6 +455,12 @@ corner. With the row clock's 0.32 ns after the event pin (tdc at ss_hot, above) 
 time of 0.196 ns, an event up to about 1.7 ns ahead of ready can be taken at the slow corner. The
 datasheet gives 2 ns, and the bench holds that window.
 
+Through the flow the qualified logic has 762 routed cells with 80 flip-flops and no route violation.
+It keeps a setup slack of 0.120 ns at the slow corner and 0.743 ns at the fast corner, hold slack of
+0.260 and 0.109 ns, and an alignment of 1.57 LSB (flow bench in the whole CI run of 9903264, the same
+figures as a make flow before it). In that run the tdc bench gave the same wake-up, codes and model
+agreement at every corner as the run of 6b15927.
+
 Size and power of the routed logic
 ----------------------------------
 
@@ -526,7 +532,9 @@ latches with the tree that drives them, against the plan's 0.22 mW.
 
 As transistors in the power bench, the rebuilt netlist drew 0.587 mW in the whole CI run of b08a799,
 and the same logic with the kit's integrated clock gates in place of the latch and AND (769 cells)
-drew 0.577 mW in the whole CI run of 6b15927. No report_power estimate was made of the latter.
+drew 0.577 mW in the whole CI run of 6b15927. No report_power estimate was made of the latter. With
+each event qualified by ready (762 cells, 80 flip-flops) it drew 0.573 mW in the whole CI run of
+9903264.
 
 Setup slack at the slow corner
 ------------------------------

@@ -3,10 +3,12 @@ Simulation cost
 
 Every bench runs ngspice on one thread with the KLU solver, gear integration and the default relative
 tolerance, and saves only the nodes it measures. The times below are the elapsed times of single runs in
-the whole CI run of commit 6b15927 (`bash .ci/run` on a clean clone with an empty HOME and the locked
+the whole CI run of commit 9903264 (`bash .ci/run` on a clean clone with an empty HOME and the locked
 files beside it) on 2026-12-21, with eight or more runs sharing the machine's eight cores, so each is
 close to that run's CPU time. Nothing outside CI ran on the machine during it. The dll, tdc, power and
-pd benches simulate the extracted array; the block benches simulate schematic cells.
+pd benches simulate the extracted array; the block benches simulate schematic cells. The dll, tdc and
+power runs were about 30% shorter than in the whole CI run of 6b15927 on the same schedule, and the
+block runs took about as long.
 
 .. list-table::
    :header-rows: 1
@@ -17,39 +19,39 @@ pd benches simulate the extracted array; the block benches simulate schematic ce
      - limit
    * - dll, four corners
      - 136.5 ns from pd release, the jitter decks and the model
-     - 20.2 to 21.9 min
+     - 13.5 to 15.1 min
      - 40 min
    * - dll, eight mismatch samples at tt
      - a line-only search, then 69 ns from an awake start, no jitter decks or model
-     - 9.1 to 12.5 min (12.2 to 12.5 for the first four, beside the flow and the tests)
+     - 6.1 to 9.1 min (8.4 to 9.1 for the first four, beside the flow and the tests)
      - 40 min
    * - tdc, four corners
      - from pd release to the last code after ready, the extracted array and the logic in d_cosim, then the model
-     - 36.3 to 41.4 min (ff_cold the longest)
+     - 24.9 to 28.3 min (ff_cold the longest)
      - 70 min
    * - power, tt
-     - 170 ns of the macro (28.4 min) and, beside it, 140 ns of the routed logic as 6,856 transistors (37.7 min)
-     - 37.8 min on two cores
+     - 170 ns of the macro (21.0 min) and, beside it, 140 ns of the routed logic as 6,832 transistors (26.2 min)
+     - 26.2 min on two cores
      - 70 min
    * - pd, tt and ff_cold at 105 C
      - 20 ns, then the routed logic in reset
-     - 2.0 to 2.3 min
+     - 2.2 to 2.3 min
      - 30 min
    * - line, four corners
      - fast and slowest control, lock search, held rows
-     - 1.8 to 2.3 min
+     - 1.8 to 2.4 min
      - 30 min
    * - pump, four corners
      - pfd and pump at lock, three feedback skews, then the model on an ideal line
-     - 2.3 to 2.6 min
+     - 1.5 to 2.0 min
      - 5 min
    * - latch, eight mismatch samples at tt
      - decision and flip-point searches
-     - 0.8 to 1.1 min
+     - 0.8 to 0.9 min
      - 30 min
    * - pfd, cp, evin, clkin
      - block benches
-     - 0.2 to 1.7 min each
+     - 0.1 to 1.3 min each
      - 30 min
    * - logic and flow
      - the logic bench and reset test in Icarus, and the reports of make flow
@@ -57,18 +59,19 @@ pd benches simulate the extracted array; the block benches simulate schematic ce
      - 30 and 5 min
 
 CI draws the layouts first (a few seconds) and then starts both configurations at once, beside the tests
-(2.2 minutes) and make flow (8.1 minutes beside the runs), whose routed logic the macro's power, pd and
-flow benches first read 21 minutes into the run. The array's configuration passed its DRC, LVS,
-extraction, its row and its layout fault within its first 9 minutes. In the macro's configuration the
-four dll corners and four samples took the eight workers first, the other four samples followed at 12.4
-to 12.7 minutes, and the tdc runs started as the dll corners ended, at 20.5 to 21.8 minutes. The tdc run
-at ff_cold ended at 63.2 minutes and the power run at 59.6. The three planted faults of the macro then
-took 6.9 minutes (four line runs for the element fault, two at a time, the longest 4.0 minutes at
-ss_cold; four pump runs for the charge pump fault; the logic bench for the coarse select). The whole run
-took 70.1 minutes of wall time against the 75-minute budget. Counted as the runs' elapsed times, the
-macro's runs took about 434 CPU minutes and its faults 21, and with the array's configuration, the flow
-and the tests the run took about 470 CPU minutes against the 500 of the budget. Its longest chain is the
-dll corner runs followed by the tdc run at ff_cold and the element fault's line runs.
+(about 2 minutes) and make flow (5.8 minutes beside the runs), whose routed logic the macro's power, pd
+and flow benches first read 15 minutes into the run. The array's configuration passed its DRC, LVS,
+extraction, its row and its layout fault within its first 6.2 minutes. In the macro's configuration the
+four dll corners and four samples took the eight workers first, the other four samples followed at 8.5
+to 9.2 minutes, and the tdc runs started as the dll corners ended, at 13.7 to 14.7 minutes. The tdc run
+at ff_cold ended at 43.0 minutes and the power run at 41.5. The three planted faults of the macro then
+took 3.5 minutes (four line runs for the element fault, four pump runs for the charge pump fault, the
+logic bench for the coarse select). The whole run took 46.5 minutes of wall time against the 75-minute
+budget. Counted as the runs' elapsed times, the macro's runs took about 307 CPU minutes and its faults
+about 15, and with the array's configuration, the flow and the tests the run took about 345 CPU minutes
+against the 500 of the budget. Its longest chain is the dll corner runs followed by the tdc run at
+ff_cold and the element fault's line runs.
 
-In the whole CI run of commit aa13bbc, where the macro's configuration waited for make flow and the
-tests, the dll runs started 4.5 minutes into the run and the whole run took 75.6 minutes.
+In the whole CI run of commit 6b15927 the same schedule took 70.1 minutes of wall time and about 470
+CPU minutes, with the dll corners at 20.2 to 21.9 minutes and the tdc runs at 36.3 to 41.4. The limits
+above are set on those longer runs.
