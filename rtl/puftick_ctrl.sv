@@ -107,7 +107,7 @@ module puftick_ctrl #(
       lock_count <= '0;
       ready      <= 1'b0;
     end else if (ready) begin
-      lock_count <= lock_count + 3'd1;
+      if (lock_count != 3'd3) lock_count <= lock_count + 3'd1;
     end else if (lock_sync_a[1] && lock_sync_b[1]) begin
       lock_count <= lock_count + 3'd1;
       if (lock_count == 3'd7) ready <= 1'b1;
