@@ -136,7 +136,7 @@ stop whose start was ignored gives no valid pulse, and the first code after read
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole CI run of commit 9903264 on 2026-12-21 (`bash .ci/run` on a clean
+Every figure below is from the whole CI run of commit 509cbba on 2026-12-21 (`bash .ci/run` on a clean
 clone with an empty HOME and the locked limits beside it), at the corners of the locked limits:
 tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 source column says whether a figure comes from the model, the schematic or the extracted array. The
@@ -147,14 +147,14 @@ that are not met are listed after the tables.
 .. include:: characteristics.rst
 
 In that run the extracted array's element delay at the fastest control was 67.3 ps at ss_cold and
-65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.177 uA,
-0.061 uA of it in the analog blocks and 0.116 uA in the routed logic held in reset. At ff_cold and
-105 C it was 14.1 uA, 10.5 uA of it in the logic, against the 2 uA stretch row. The routed logic had
-762 cells with 80 flip-flops and seven of the kit's integrated clock gates, no routing violation, setup
-slack of 0.120 ns at the slow corner and 0.743 ns at the fast corner, and hold slack of 0.260 ns and
-0.109 ns. Counter a changed 0.725 ns after the logic clock pin at the slow corner and 0.305 ns at the
-fast corner, and a flag reached the capture registers 0.346 ns and 0.143 ns after its pin, which holds
-the counters' change within 1.57 LSB of the design's counter lag of 0.27 ns. The logic bench passed
+65.6 ps at ss_hot (array configuration, 78.125 ps max). The power-down current at tt was 0.178 uA,
+0.061 uA of it in the analog blocks and 0.117 uA in the routed logic held in reset. At ff_cold and
+105 C it was 14.2 uA, 10.6 uA of it in the logic, against the 2 uA stretch row. The routed logic had
+767 cells with 80 flip-flops and seven of the kit's integrated clock gates, no routing violation, setup
+slack of 0.130 ns at the slow corner and 0.751 ns at the fast corner, and hold slack of 0.247 ns and
+0.103 ns. Counter a changed 0.715 ns after the logic clock pin at the slow corner and 0.301 ns at the
+fast corner, and a flag reached the capture registers 0.347 ns and 0.143 ns after its pin, which holds
+the counters' change within 1.50 LSB of the design's counter lag of 0.27 ns. The logic bench passed
 all 7,158 of its checks, the start and stop pairs across ready's rise among them, with no unknown output
 after reset.
 
@@ -169,8 +169,8 @@ These rows of the specification are not met in that run.
      - reason
    * - active power at tt
      - 1.5 mW
-     - 1.956 mW
-     - 1.383 mW of analog power and 0.573 mW in the routed logic, two thirds of it its free-running
+     - 1.962 mW
+     - 1.383 mW of analog power and 0.579 mW in the routed logic, two thirds of it its free-running
        part by a report_power estimate of the earlier cut (design notes, size and power of the routed
        logic, and analog power).
    * - phase error over the eight mismatch samples at tt
@@ -187,7 +187,7 @@ These rows of the specification are not met in that run.
      - 3.9% at most at the lock point.
    * - power-down current, fast at 105 C (stretch)
      - 2 uA
-     - 14.1 uA
+     - 14.2 uA
      - The routed logic's leakage.
 
 Timing

@@ -441,7 +441,7 @@ after ready rose and was marked valid, and the stop had also taken it as the sta
 its own.
 
 Each event is now qualified with ready as it stood when its flag was first sampled. After ready the
-lock count starts again from zero and stops at three, so a channel's stages can test whether ready
+lock count starts again from zero and holds at three, so a channel's stages can test whether ready
 had risen before that sample, two cycles back from the event's own cycle and three from the cycle
 after it. An event before ready is still re-armed, but it reaches no stamp, code, start register or
 valid pulse. The sweep then passed at all three counter offsets, with the rest of the logic bench and
@@ -449,15 +449,15 @@ the reset test.
 
 An event counts if its flag reaches the first synchroniser stage after the clock edge that raises
 ready. In the routed logic at the slow corner (OpenSTA on the flow's routed parasitics, no derate),
-ready leaves the logic 1.181 ns after the clock pin, the first stages are clocked 0.352 ns after it,
-and a flag reaches them 0.352 ns after its own pin, against 0.499, 0.149 and 0.145 ns at the fast
-corner. With the row clock's 0.32 ns after the event pin (tdc at ss_hot, above) and the stage's setup
-time of 0.196 ns, an event up to about 1.7 ns ahead of ready can be taken at the slow corner. The
-datasheet gives 2 ns, and the bench holds that window.
+ready leaves the logic 1.183 ns after the clock pin, the first stages are clocked 0.346 to 0.352 ns
+after it, and a flag reaches them 0.346 to 0.354 ns after its own pin, against 0.500, 0.147 to 0.149
+and 0.143 to 0.145 ns at the fast corner. With the row clock's 0.32 ns after the event pin (tdc at
+ss_hot, above) and the stages' setup time of 0.194 to 0.197 ns, an event up to about 1.7 ns ahead of
+ready can be taken at the slow corner. The datasheet gives 2 ns, and the bench holds that window.
 
-Through the flow the qualified logic has 762 routed cells with 80 flip-flops and no route violation.
-It keeps a setup slack of 0.120 ns at the slow corner and 0.743 ns at the fast corner, hold slack of
-0.260 and 0.109 ns, and an alignment of 1.57 LSB (flow bench in the whole CI run of 9903264, the same
+Through the flow the qualified logic has 767 routed cells with 80 flip-flops and no route violation.
+It keeps a setup slack of 0.130 ns at the slow corner and 0.751 ns at the fast corner, hold slack of
+0.247 and 0.103 ns, and an alignment of 1.50 LSB (flow bench in the whole CI run of 509cbba, the same
 figures as a make flow before it). In that run the tdc bench gave the same wake-up, codes and model
 agreement at every corner as the run of 6b15927.
 
@@ -533,8 +533,8 @@ latches with the tree that drives them, against the plan's 0.22 mW.
 As transistors in the power bench, the rebuilt netlist drew 0.587 mW in the whole CI run of b08a799,
 and the same logic with the kit's integrated clock gates in place of the latch and AND (769 cells)
 drew 0.577 mW in the whole CI run of 6b15927. No report_power estimate was made of the latter. With
-each event qualified by ready (762 cells, 80 flip-flops) it drew 0.573 mW in the whole CI run of
-9903264.
+each event qualified by ready (767 cells, 80 flip-flops) it drew 0.579 mW in the whole CI run of
+509cbba.
 
 Setup slack at the slow corner
 ------------------------------

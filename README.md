@@ -23,7 +23,7 @@ opposite reference edges give the coarse code, and the output is stop minus star
 
 ## Results
 
-The figures below are from the whole CI run of commit 9903264 (`bash .ci/run` on a clean clone with an
+The figures below are from the whole CI run of commit 509cbba (`bash .ci/run` on a clean clone with an
 empty HOME and the locked files beside it) on 2026-12-21, at the corners of the locked limits: tt
 (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except
 where a row names another run. The dll, tdc, power and pd figures are from the extracted array
@@ -53,14 +53,14 @@ figure by corner.
 | charge pump UP against DN over the control range (cp, project row) | 2.3% | 23.1 | 19.5 | 24.7 | 27.5, all not met |
 | INL on an ideal line with the pfd and pump's static error (pump, model, project row) | 1 LSB | 0.15 | 0.05 | 0.10 | 0.35 |
 | analog power, locked, 10 MHz conversions (power, extracted) | | 1.383 mW | | | |
-| routed logic power, same conversions (power, logic as transistors) | | 0.573 mW | | | |
-| active power (power) | 1.5 mW | 1.956, not met | | | |
-| power-down current (pd, extracted and routed logic) | 0.5 uA | 0.177 | | | |
-| power-down current at 105 C (pd, stretch) | 2 uA | | | | 14.1, not met |
+| routed logic power, same conversions (power, logic as transistors) | | 0.579 mW | | | |
+| active power (power) | 1.5 mW | 1.962, not met | | | |
+| power-down current (pd, extracted and routed logic) | 0.5 uA | 0.178 | | | |
+| power-down current at 105 C (pd, stretch) | 2 uA | | | | 14.2, not met |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | | |
 | start and stop pairs across ready's rise, failures (logic, project row) | 0 | 0 | | | |
-| routed logic: violations, setup and hold slack (flow) | 0, 0 ns, 0 ns | 0, 0.120, 0.109 | | | |
-| counters' change against the counter lag (flow, project row) | 4 LSB | 1.57 | | | |
+| routed logic: violations, setup and hold slack (flow) | 0, 0 ns, 0 ns | 0, 0.130, 0.103 | | | |
+| counters' change against the counter lag (flow, project row) | 4 LSB | 1.50 | | | |
 
 The main function holds at every corner on the extracted array: the tdc bench converts all ten
 intervals within 1 LSB of an ideal quantiser whose zero is the converter's own code edge, ignores a
@@ -74,12 +74,12 @@ the macro and the array's layout fault were caught. The run's wall time and CPU 
 doc/simulation_cost.rst.
 
 The control logic is synthesised by Yosys (flow/synth.tcl) and placed and routed by the kit's stock
-OpenROAD flow (flow/run.sh) at 400 MHz with the slow and fast corners and a 5% derate. It has 762 cells
+OpenROAD flow (flow/run.sh) at 400 MHz with the slow and fast corners and a 5% derate. It has 767 cells
 with 80 flip-flops and seven of the kit's integrated clock gates, routes with no violation, and keeps
-0.120 ns of setup slack and 0.109 ns of hold slack, within the 0.1 ns margin that the plan holds (design
-notes, setup slack at the slow corner). The routed logic, 6,832 transistors, is simulated as transistors
+0.130 ns of setup slack and 0.103 ns of hold slack, within the 0.1 ns margin that the plan holds (design
+notes, setup slack at the slow corner). The routed logic, 6,934 transistors, is simulated as transistors
 in the pd bench and, beside the analog deck on the model's record of its inputs, in the power bench.
-There, at tt, the logic drew 0.573 mW and the macro 1.956 mW against the active power row of 1.5 mW
+There, at tt, the logic drew 0.579 mW and the macro 1.962 mW against the active power row of 1.5 mW
 (design notes, size and power of the routed logic, and analog power). Each event counts only if ready had
 risen before its flag was first sampled, so an event 2 ns or more before ready is ignored, and the logic
 bench sweeps start and stop pairs across ready's rise (design notes, events around ready's rise).
