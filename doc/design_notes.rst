@@ -433,7 +433,8 @@ the model's ideal line at the nominal counter offset, the 46 pairs whose stop ca
 before ready gave a valid code of 640 to 668 where their own was 34 or 35, and 166 pairs whose start
 came 2 ns or more before ready gave a valid pulse (212 failures).
 
-The logic's registers in the pair whose stop came 7.25 ns before ready show both causes. The stop's
+The logic's registers in the pair whose stop came 7.25 ns before ready, printed at each clock edge in
+an Icarus run of the same bench (a probe module kept outside the repository), show both causes. The stop's
 event cycle saw ready low, so the code register kept its reset value instead of the stop's stamp. In
 the next cycle ready was high, so the difference was taken from that value, 0 less the start's stamp
 of 360, which is code 664. The start, stamped before ready, moved into the start register in the cycle
@@ -448,7 +449,8 @@ valid pulse. The sweep then passed at all three counter offsets, with the rest o
 the reset test.
 
 An event counts if its flag reaches the first synchroniser stage after the clock edge that raises
-ready. In the routed logic at the slow corner (OpenSTA on the flow's routed parasitics, no derate),
+ready. In the routed logic at the slow corner (OpenSTA on the flow's routed parasitics, no derate, by a
+script kept outside the repository),
 ready leaves the logic 1.183 ns after the clock pin, the first stages are clocked 0.346 to 0.352 ns
 after it, and a flag reaches them 0.346 to 0.354 ns after its own pin, against 0.500, 0.147 to 0.149
 and 0.143 to 0.145 ns at the fast corner. With the row clock's 0.32 ns after the event pin (tdc at

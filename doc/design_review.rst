@@ -276,7 +276,8 @@ Findings on the landed logic
      - covered by
      - status
    * - W1
-     - A stop just before ready gave a valid code 438 LSB off, and starts before ready were coded.
+     - In the logic bench a stop 7.25 ns before ready gave code 664 against its 35, and starts
+       before ready were coded.
      - first code
      - Each event qualified with ready at its flag's first sample.
      - logic, ready_edge

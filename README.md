@@ -58,7 +58,7 @@ figure by corner.
 | power-down current (pd, extracted and routed logic) | 0.5 uA | 0.178 | | | |
 | power-down current at 105 C (pd, stretch) | 2 uA | | | | 14.2, not met |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | | |
-| start and stop pairs across ready's rise, failures (logic, project row) | 0 | 0 | | | |
+| start and stop pairs across ready's rise, failures (logic, model in Icarus, project row) | 0 | 0 | | | |
 | routed logic: violations, setup and hold slack (flow) | 0, 0 ns, 0 ns | 0, 0.130, 0.103 | | | |
 | counters' change against the counter lag (flow, project row) | 4 LSB | 1.50 | | | |
 
