@@ -35,6 +35,10 @@ SEARCH_CONTROLS = (0.76, 0.66)
 SEARCH_RUNS = 3
 SEARCH_STOP = 4.5e-9
 
+# Halving the step from 5 to 2.5 ps moves the static phase error by less than 1 ps at ff_cold,
+# where 20 ps read 9.6 ps short of it.
+MAX_STEP = 5e-12
+
 # The macro stops the pfd's lock samplers once its logic raises ready. This bench has no logic,
 # so it stops them itself after the approach that it reads the lock window from.
 SAMPLER_STOP = 100e-9
@@ -96,7 +100,7 @@ def deck(run, timing, control=None):
         f".save {saved}",
         ".control",
         "set num_threads=1",
-        f"tran 20p {timing.stop_time * 1e9:.2f}n",
+        f"tran {MAX_STEP * 1e12:g}p {timing.stop_time * 1e9:.2f}n",
         f"write {run.path('dll.raw')} {saved}",
         ".endc",
         ".end",
