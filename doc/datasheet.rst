@@ -136,7 +136,7 @@ stop whose start was ignored gives no valid pulse, and the first code after read
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole CI run of commit 509cbba on 2026-12-21 (`bash .ci/run` on a clean
+Every figure below is from the whole CI run of commit 73d803e on 2026-12-22 (`bash .ci/run` on a clean
 clone with an empty HOME and the locked limits beside it), at the corners of the locked limits:
 tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The
 source column says whether a figure comes from the model, the schematic or the extracted array. The
@@ -173,9 +173,22 @@ These rows of the specification are not met in that run.
      - 1.383 mW of analog power and 0.579 mW in the routed logic, two thirds of it its free-running
        part by a report_power estimate of the earlier cut (design notes, size and power of the routed
        logic, and analog power).
+   * - static phase error at ff_cold
+     - 23 ps
+     - 27.3 ps
+     - The pfd and the charge pump's own offset at the lock point (design notes, static phase error
+       with fine steps).
+   * - static phase error fast at 1.32 V and 105 C
+     - 23 ps
+     - 34.1 ps
+     - As at ff_cold.
+   * - loop gain at ff_cold
+     - 0.5
+     - 0.513
+     - The pump current at ff_cold is not yet cut to the approach that 5 ps steps read.
    * - phase error over the eight mismatch samples at tt
      - 23 ps
-     - 26.0 ps (sample 2) and 25.4 ps (sample 5)
+     - 29.0 ps (sample 2) and 27.4 ps (sample 5)
      - The samples' dump offsets do not follow the spread, and its cause is not yet shown.
    * - element delay change with both latches held, worst control
      - 0.8%

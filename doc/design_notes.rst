@@ -745,3 +745,64 @@ when the jitter run fails, and keeps its transistor figures. No row judges the j
 the mismatch samples; at a corner the missing figures fail the INL and precision rows. A run of the
 changed bench at tt with samples 1 and 2 (signoff sim) met the same misses of the crossing and printed
 every transistor figure, the same as in the CI run.
+
+Static phase error with fine steps
+----------------------------------
+
+The dll bench first ran with a 20 ps maximum step, as the tdc, power and pd benches still do. The
+same bench at ff_cold (signoff sim, circuit of 509cbba, extracted array) read a static phase error of
+17.7 ps with 20 ps steps, 24.95 ps with 10 ps, 27.33 ps with 5 ps and 27.60 ps with 2.5 ps, and a
+loop gain of 0.254, 0.458, 0.513 and 0.487. The control at lock moved by 0.5 mV between them, so
+the coarse step changed the line's own edges, not the loop. The bench now steps at most 5 ps, which
+costs 28.9 CPU minutes at ff_cold where 20 ps took about 15. With 5 ps steps the same circuit read
+34.1 ps fast at 1.32 V and 105 C (loop gain 0.160, DNL 0.43 LSB, and no lock time, since the error
+never came within 23 ps) and 17.0 ps at ss_cold. That crossing is now judged by the rows
+phase_error_hot and dnl_hot.
+
+The error comes from the pfd and the pump. A deck of the two alone, kept outside the repository,
+holds vctrl at the dll bench's lock control, shapes both inputs through three elements, steps at
+most 4 ps and finds the feedback skew at which the pump's net charge per cycle is zero. It
+gave fb 22.0 ps ahead of the reference at ff_cold, 9.6 ps ahead at tt, 2.3 ps ahead at ss_hot,
+21.4 ps behind at ss_cold and 30.7 ps ahead fast at 1.32 V and 105 C. Three terms show in that deck.
+The deck's figures at that crossing below were taken at 0.52 V of control, where its lock control is
+0.457 V.
+
+- The dump offset. With dump held at vctrl by a source the same deck gave fb 17.3, 8.6, 7.2 and 9.0
+  ps ahead at ff_cold, tt, ss_hot and the crossing, and 16.5 ps behind at ss_cold.
+- UP against DN at the lock control, +3.2% at ff_cold and -4.85% at ss_cold (dc, both legs on), over
+  an overlap of 94 and 232 ps. With an ideal amplifier also setting pbias so that a quarter-scale leg
+  meets at vctrl, the deck gave fb 9.7, 11.7 and 1.8 ps ahead at ff_cold, tt and the fast hot crossing,
+  6.6 ps behind at ss_hot and 7.0 ps ahead at ss_cold.
+- The switch timing. up rises 16.7 ps before upb falls at ff_cold (24.5 ps at tt, 38.6 ps at
+  ss_cold), so both UP switches are open for a moment and the source's drain node charges, and dnb
+  falls as dn rises, where both NMOS switches are below threshold. With dump held ideally at ff_cold,
+  UP delivered 4.48 fC a cycle and DN 3.13 fC at DC currents of 47.3 and 45.8 uA, as if UP acted for
+  95 ps and DN for 68 ps on pulses of about 92 ps at the switch gates.
+
+One attempt was built and run in the dll bench. The pump took a quarter-scale leg of both sources
+with its switches on, and a pair that moved a tenth of pbias's current until that leg met vctrl, with
+0.5 pF on its sense node. A single-stage follower (5 uA at tt) held dump at vctrl in place of the
+diode, a PMOS from dump to vss with its gate on vctrl caught acquisition, and 1.4/0.13 um of NMOS gate
+on each reference input of the pfd centred the rest. The open-loop deck then read 6.0 ps ahead at
+ff_cold, 0.3 ps behind at tt, 12.3 ps behind at ss_cold, 1.4 ps ahead at ss_hot and 5.5 ps ahead at
+the crossing. In the dll bench (5 ps steps) the loop gain fell to 0.052 at tt and 0.106 at the
+crossing, the lock took 106.7 and 116.7 ns against 44 ns before, and the error had not settled
+(9.5 and 8.4 ps of spread over the measured cycles). In the tt record dump stood 617 mV below vctrl
+at 20 ns, 277 mV above it at 80 ns and still 134 mV above it at 100 ns. Which of the two loops held
+dump away so long was not separated. The other three corners were stopped before their end, and the
+attempt was not kept.
+
+A second attempt added no loop. The up source and its diode were made 3 um long (144 and 36 um
+wide), which brings UP within 2.5% of DN at the lock control from ss_cold to ff_cold (dc, as above,
+-2.35% at ss_cold and +2.43% at ff_cold), a 20/5 um PMOS gate from pbias to vdd served as a capacitor, and 0.6/0.13 um of
+NMOS gate loaded each reference input of the pfd. The open-loop deck read 5.9 ps ahead at ff_cold,
+12.5 ps ahead at the crossing (at 0.457 V), 8.7 ps behind at tt and ss_hot and 16.4 ps behind at ss_cold. The
+eight tt mismatch samples of the dll bench, which start awake at their lock control, read 0.5 to
+9.4 ps with DNL at most 0.19 LSB (seven samples; the eighth was stopped). From power-down release
+the loop never locked at ss_cold or ss_hot: at ss_cold vctrl fell through the lock control (0.72 V)
+to 0.16 V by 135 ns and dump stood at 0.61 V, and the error read 15.8 ns. pbias now carries about
+ten times the gate area it had, which xn2's current charges from vdd after release, but pbias was
+not saved, so this was not shown. The tt, ff_cold and crossing runs were stopped before their end,
+and the attempt was not kept.
+
+The phase error rows at ff_cold and at the crossing and the loop gain at ff_cold are pending.

@@ -173,9 +173,10 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
        gain or lock, so the open-loop diode stays. The pump is now 1.5 times its first width, for
        loop gain beside the resized element (design notes, loop gain on the drawn array).
      - dll at every corner, rows phase_error and phase_error_mismatch; cp, row cp_match
-     - run on the extracted array. The phase_error row holds at every corner (14.8, 4.1, 20.1 and
-       18.9 ps at tt, ss_hot, ss_cold and ff_cold) but not the 12 ps target; over the eight tt
-       samples 9.9 to 26.1 ps, sample 2 past 23 ps, pending with three recorded attempts
+     - run on the extracted array with 5 ps steps (F7): 16.0, 3.0, 17.0 and 27.3 ps at tt, ss_hot,
+       ss_cold and ff_cold, 34.1 ps fast at 1.32 V and 105 C, 9.8 to 29.0 ps over the eight tt
+       samples; pending, the pfd and pump's own offset, two recorded attempts on it (design notes,
+       static phase error with fine steps)
    * - F2
      - The wrap bin is the worst bin at every corner, because element 0 is 7 to 9 ps slower than
        the others, and the latch offset is not in the figure.
@@ -216,6 +217,12 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
      - CPU of every run, doc/simulation_cost.rst
      - run, not met: 77.3 minutes of wall time and 467 CPU minutes with the extracted array, the tdc
        run at ff_cold 52.3 minutes (limit now 90); within the 120 minutes of CI, past the 45 aimed at
+   * - F7
+     - The dll bench read 17.7 ps of phase error at ff_cold with 20 ps steps, 27.3 ps with 5 ps.
+     - hides phase error
+     - 5 ps steps, rows phase_error_hot and dnl_hot at 1.32 V and 105 C.
+     - dll
+     - run, not met, pending; CI now takes 91 minutes
 
 Review of the array layout plan
 -------------------------------

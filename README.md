@@ -23,8 +23,8 @@ opposite reference edges give the coarse code, and the output is stop minus star
 
 ## Results
 
-The figures below are from the whole CI run of commit 509cbba (`bash .ci/run` on a clean clone with an
-empty HOME and the locked files beside it) on 2026-12-21, at the corners of the locked limits: tt
+The figures below are from the whole CI run of commit 73d803e (`bash .ci/run` on a clean clone with an
+empty HOME and the locked files beside it) on 2026-12-22, at the corners of the locked limits: tt
 (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except
 where a row names another run. The dll, tdc, power and pd figures are from the extracted array
 (capacitance only) with every other analog block as a schematic, and the power and pd benches add the
@@ -34,19 +34,21 @@ figure by corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DLL static phase error (dll, extracted) | 23 ps | 13.2 | 3.9 | 20.5 | 17.7 |
-| phase error over mismatch, worst of 8 samples (dll, extracted, project row) | 23 ps | 26.0 (sample 2) and 25.4 (sample 5), not met | | | |
-| fine-code DNL, worst bin (dll, extracted) | 0.5 LSB | 0.16 | 0.06 | 0.25 | 0.22 |
-| DNL over mismatch, worst of 8 samples (dll, extracted) | 0.5 LSB | 0.42 | | | |
-| INL over 80 ns (dll, model) | 1 LSB | 0.15 | 0.07 | 0.24 | 0.21 |
-| single-shot precision (dll, model) | 40 ps | 32.1 | 32.2 | 32.6 | 32.5 |
+| DLL static phase error (dll, extracted) | 23 ps | 16.0 | 3.0 | 17.0 | 27.3, not met |
+| phase error fast at 1.32 V and 105 C (dll, extracted, project row) | 23 ps | | | | 34.1, not met |
+| phase error over mismatch, worst of 8 samples (dll, extracted, project row) | 23 ps | 29.0 (sample 2) and 27.4 (sample 5), not met | | | |
+| fine-code DNL, worst bin (dll, extracted) | 0.5 LSB | 0.19 | 0.06 | 0.21 | 0.34 |
+| DNL fast at 1.32 V and 105 C (dll, extracted, project row) | 0.5 LSB | | | | 0.43 |
+| DNL over mismatch, worst of 8 samples (dll, extracted) | 0.5 LSB | 0.44 | | | |
+| INL over 80 ns (dll, model) | 1 LSB | 0.17 | 0.05 | 0.19 | 0.31 |
+| single-shot precision (dll, model) | 40 ps | 32.1 | 32.2 | 32.3 | 32.2 |
 | wake-up, pd release to ready (tdc, extracted) | 500 ns | 59 | 90 | 72 | 54 |
 | first code after ready (tdc, extracted) | 1 LSB | 0 | 0 | 1 | 0 |
 | eight codes against the ideal quantiser (tdc, extracted) | 1 LSB | 1 | 1 | 1 | 1 |
 | conversions missing or more than 1 LSB off (tdc, extracted) | 0 | 0 | 0 | 0 | 0 |
 | model codes against transistor codes (tdc, model and extracted) | 1 LSB | 1 | 1 | 1 | 1 |
 | code shift under a 50 mV supply step (tdc, extracted, stretch) | 1 LSB | 1 | 0 | 1 | 1 |
-| loop gain per cycle (dll, extracted) | 0.15 to 0.5 | 0.22 | 0.29 | 0.29 | 0.25 |
+| loop gain per cycle (dll, extracted) | 0.15 to 0.5 | 0.21 | 0.36 | 0.36 | 0.51, not met |
 | element delay, fastest control (array configuration, extracted) | 78.125 ps max | | 65.6 | 67.3 | |
 | element delay, fastest control (line, schematic) | 78.125 ps max | 40.0 | 64.3 | 65.8 | 27.8 |
 | held shift, worst control (line, project row) | 0.8% | 0.96 | 0.99 | 1.07 | 0.58; three not met |
@@ -84,10 +86,12 @@ There, at tt, the logic drew 0.579 mW and the macro 1.962 mW against the active 
 risen before its flag was first sampled, so an event 2 ns or more before ready is ignored, and the logic
 bench sweeps start and stop pairs across ready's rise (design notes, events around ready's rise).
 
-The static phase error holds its row at every corner but misses the plan's 12 ps target, and misses the
-row on two of the eight mismatch samples. Three feedback holds of the pump's dump node were built and
-missed the target (doc/design_notes.rst, holding the dump node), but the samples' dump offsets do not
-follow their spread, and its cause is not yet shown.
+The dll bench steps at most 5 ps, where halving the step moves the phase error by less than 1 ps; with
+20 ps steps it had read 9.6 ps less at ff_cold. At that step the static phase error misses its row at
+ff_cold (27.3 ps) and fast at 1.32 V and 105 C (34.1 ps), and the loop gain at ff_cold reads 0.51
+against 0.5. The error is the pfd and the pump's own offset at the lock point, from the dump offset,
+UP against DN at the lock control and the switch timing of the two legs. Two attempts at it were built
+and not kept (design notes, static phase error with fine steps).
 
 The array is drawn (layout/array.py, 270.5 x 54.0 um, 36 columns) and so is the bias block
 (layout/bias.py, 31.5 x 16.7 um). Both pass DRC and LVS through signoff/puftick_array.toml, which
