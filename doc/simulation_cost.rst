@@ -19,15 +19,15 @@ benches simulate the extracted array; the block benches simulate schematic cells
    * - dll, four corners
      - 136.5 ns from pd release, the jitter decks and the model
      - 38.5 to 40.6 min
-     - 60 min
+     - 65 min
    * - dll, ff_cold at 105 C
      - as a corner
      - 34.4 min
-     - 60 min
+     - 65 min
    * - dll, eight mismatch samples at tt
      - a line-only search, then 69 ns from an awake start, no jitter decks or model
      - 16.4 to 23.7 min (21.5 to 23.7 for the first four, beside the flow and the tests)
-     - 60 min
+     - 65 min
    * - tdc, four corners
      - from pd release to the last code after ready, the extracted array and the logic in d_cosim, then the model
      - 28.2 to 30.9 min (ff_cold the longest)
