@@ -805,4 +805,49 @@ ten times the gate area it had, which xn2's current charges from vdd after relea
 not saved, so this was not shown. The tt, ff_cold and crossing runs were stopped before their end,
 and the attempt was not kept.
 
-The phase error rows at ff_cold and at the crossing and the loop gain at ff_cold are pending.
+Two decks kept outside the repository then separated the causes. The first is the open-loop deck
+above with the control held at each corner's dll lock control (0.5845 V at tt, 0.658 V at ss_hot,
+0.723 V at ss_cold, 0.5455 V at ff_cold and 0.457 V at the crossing). The second holds the pump and
+the bias alone, with both legs on dump and the control held at those values, and releases them from
+power-down; it records pbias, nbias and dump. With the first pump pbias came within 50 mV of its
+final value 13 to 34 ns after release at tt, ss_hot, ss_cold, ff_cold and the crossing; with the
+second attempt's 3 um mirrors and gate capacitor it took 77 to 115 ns. That fits the second attempt's
+loss of the loop at ss_cold and ss_hot, where the control fell far below lock; its closed-loop records
+did not save pbias. The same decks showed two further terms. A weaker upb pull-down (xupn) delays
+the vctrl switch of the UP leg: from 0.8 to 0.5 um it moved the zero-charge skew 12 to 15 ps toward a
+longer line, nearly alike at every corner. And nbias took 24 to 74 ns to come within 10 mV after
+release with the first pump.
+
+A third attempt was built and run in the dll bench (5 ps steps, extracted array, signoff sim). The up
+source and its diode were made 1.5 um long and equal (72 um wide each), so that the diode carries the
+whole up current, with xn2 at 11.82 um; the reference into nbias was doubled (xpr 2 um, xpe 3 um, xnf
+6 um), leaving the UP and DN currents where they were; xupn in the pfd was 0.5 um; and each
+reference input of the pfd carried 1/0.13 um of NMOS gate. The open-loop deck read 0.1 ps ahead at
+tt, 0.5 and 2.1 ps behind at ss_hot and ss_cold, and 4.7 and 5.6 ps ahead at ff_cold and the crossing.
+In the dll bench the four corners and the crossing met every row of the bench: phase error 11.4, 6.7,
+6.7, 13.6 and 13.3 ps at tt, ss_hot, ss_cold, ff_cold and the crossing, loop gain 0.374, 0.322,
+0.337, 0.160 and 0.291, lock 39.2, 66.8, 46.8, 39.2 and 51.7 ns, DNL at most 0.17 LSB. Seven of the
+eight tt mismatch samples read 0.3 to 19.4 ps with DNL at most 0.36 LSB. Sample 1, whose control
+stood at 0.509 V at its first cycle, rang with a period of about eight reference cycles and had not
+settled at the end of its record: the error swung from +1607 ps to -952 ps and was still 75 ps at
+66 ns, so its figures read 2484 ps and 32.5 LSB and fail the mismatch rows, the DNL row among them,
+which the present pump meets. The cp bench read UP against DN at lock 11.7% at tt, 12.9% at ss_cold
+and 15.9% at ff_cold, against 0.6 to 3.9% with the present pump, and 60 to 104% over the control
+range; the zero-charge skew stayed within 6 ps of zero all the same, the timing terms above
+offsetting that mismatch at the lock point. The attempt was not kept.
+
+Two intermediate steps on the way to it were run in the dll bench at the four corners and the crossing. With 2 um
+mirrors, the diode at half the up current, xupn at 0.5 um and the first reference, the phase error was
+6.0, 0.7, 1.5, 12.1 and 13.6 ps, but the loop gain read 0.107 at tt and 0.047 at ff_cold: after the
+first approach the error kept creeping, at tt by 12 ps over the 70 ns from 60 ns to the end, as dump
+came down toward vctrl, and at ff_cold the approach rang with a period of four to five cycles. With
+the reference doubled as well the loop gain read 0.144 at tt and 0.589 at ff_cold. A record of that
+circuit at tt with pbias and nbias saved shows why: vbp starts at 0 V after release, so
+xpr drives nbias to 0.95 V during acquisition, against 0.62 V settled, and nbias then falls with a time
+constant of about 12 ns; pbias, low while nbias is high, rises after it with a time constant of about
+17 ns, so UP exceeds DN for tens of nanoseconds after lock. The third attempt's faster pbias halved
+that creep at tt (11 ps from 51 ns to the end, against 25 ps).
+
+After three recorded attempts the phase error rows at ff_cold and at the crossing, the loop gain at
+ff_cold and the phase error of the mismatch samples are pending. The third attempt met the corners;
+what it left open is the pump bias's settling beside the loop and the loop's damping in every sample.
