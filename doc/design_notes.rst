@@ -827,10 +827,11 @@ tt, 0.5 and 2.1 ps behind at ss_hot and ss_cold, and 4.7 and 5.6 ps ahead at ff_
 In the dll bench the four corners and the crossing met every row of the bench: phase error 11.4, 6.7,
 6.7, 13.6 and 13.3 ps at tt, ss_hot, ss_cold, ff_cold and the crossing, loop gain 0.374, 0.322,
 0.337, 0.160 and 0.291, lock 39.2, 66.8, 46.8, 39.2 and 51.7 ns, DNL at most 0.17 LSB. Seven of the
-eight tt mismatch samples read 0.3 to 19.4 ps with DNL at most 0.36 LSB. Sample 1, whose control
-stood at 0.509 V at its first cycle, rang with a period of about eight reference cycles and had not
-settled at the end of its record: the error swung from +1607 ps to -952 ps and was still 75 ps at
-66 ns, so its figures read 2484 ps and 32.5 LSB and fail the mismatch rows, the DNL row among them,
+eight tt mismatch samples read 0.3 to 19.4 ps with DNL at most 0.36 LSB. Sample 1 starts awake at
+0.581 V. With the present pump its first cycle took the control up to 0.642 V, as this pump's first
+cycle did in samples 2, 3 and 5 (0.646 to 0.656 V); with this pump sample 1 went down to 0.509 V.
+From there it rang with a period of about eight reference cycles and had not settled at the end of
+its record: the error swung from +1607 ps to -952 ps and was still 75 ps at 66 ns, so its figures read 2484 ps and 32.5 LSB and fail the mismatch rows, the DNL row among them,
 which the present pump meets. The cp bench read UP against DN at lock 11.7% at tt, 12.9% at ss_cold
 and 15.9% at ff_cold, against 0.6 to 3.9% with the present pump, and 60 to 104% over the control
 range; the zero-charge skew stayed within 6 ps of zero all the same, the timing terms above
