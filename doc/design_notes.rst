@@ -805,7 +805,7 @@ ten times the gate area it had, which xn2's current charges from vdd after relea
 not saved, so this was not shown. The tt, ff_cold and crossing runs were stopped before their end,
 and the attempt was not kept.
 
-Two decks kept outside the repository then separated the causes. The first is the open-loop deck
+Two decks kept outside the repository, on the schematics, then separated the causes. The first is the open-loop deck
 above with the control held at each corner's dll lock control (0.5845 V at tt, 0.658 V at ss_hot,
 0.723 V at ss_cold, 0.5455 V at ff_cold and 0.457 V at the crossing). The second holds the pump and
 the bias alone, with both legs on dump and the control held at those values, and releases them from
@@ -832,7 +832,7 @@ eight tt mismatch samples read 0.3 to 19.4 ps with DNL at most 0.36 LSB. Sample 
 cycle did in samples 2, 3 and 5 (0.646 to 0.656 V); with this pump sample 1 went down to 0.509 V.
 From there it rang with a period of about eight reference cycles and had not settled at the end of
 its record: the error swung from +1607 ps to -952 ps and was still 75 ps at 66 ns, so its figures read 2484 ps and 32.5 LSB and fail the mismatch rows, the DNL row among them,
-which the present pump meets. The cp bench read UP against DN at lock 11.7% at tt, 12.9% at ss_cold
+which the present pump meets. The cp bench (schematic) read UP against DN at lock 11.7% at tt, 12.9% at ss_cold
 and 15.9% at ff_cold, against 0.6 to 3.9% with the present pump, and 60 to 104% over the control
 range; the zero-charge skew stayed within 6 ps of zero all the same, the timing terms above
 offsetting that mismatch at the lock point. The attempt was not kept.

@@ -222,7 +222,7 @@ The first cut's whole CI run, read as a design review on the schematic, gave the
      - hides phase error
      - 5 ps steps, rows phase_error_hot and dnl_hot at 1.32 V and 105 C.
      - dll
-     - run, not met after three recorded attempts, pending; CI now takes 91 minutes
+     - run, not met after three recorded attempts, pending; the CI run of 73d803e took 91 minutes
 
 Review of the array layout plan
 -------------------------------
