@@ -98,6 +98,29 @@ def settle_index(errors, limit):
     return index
 
 
+def entry_time(time, values, target, band):
+    """Time from which values stay within band of target to the end of the record, interpolated
+    at the band's edge."""
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    if len(time) < 2:
+        raise MeasureError("too few points")
+    if band <= 0.0:
+        raise MeasureError("the band must be positive")
+    index = len(values)
+    while index > 0 and abs(values[index - 1] - target) <= band:
+        index -= 1
+    if index == len(values):
+        raise MeasureError(f"the record ends outside {band} of {target}")
+    if index == 0:
+        raise MeasureError(f"the record starts within {band} of {target}, so no entry is recorded")
+    outside = values[index - 1] - target
+    inside = values[index] - target
+    edge = band if outside > 0.0 else -band
+    share = (outside - edge) / (outside - inside)
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
 def dnl(tap_edges, next_first_edge, arrivals=None, offsets=None):
     """DNL of each bin in LSB, the last bin closing on the next period's first tap.
 

@@ -130,6 +130,35 @@ def test_settle_index_fails_when_never_settled():
         measure.settle_index([1e-9, 2e-9, 50e-12], 23e-12)
 
 
+# entry_time
+
+def test_entry_time_of_an_exponential_rise():
+    # 1% of the final value after tau ln(100)
+    tau = 80e-9
+    time = [n * 1e-9 for n in range(1000)]
+    values = [1.08 * (1.0 - math.exp(-t / tau)) for t in time]
+    assert measure.entry_time(time, values, 1.08, 0.0108) == pytest.approx(tau * math.log(100.0), abs=0.5e-9)
+
+
+def test_entry_time_from_above_and_the_last_entry():
+    # inside from 10 to 20 ns, out above it until 30 ns, then inside for good
+    time = [n * 1e-9 for n in range(41)]
+    values = [2.0 if n < 10 else 1.0 if n < 20 else 1.5 if n < 30 else 1.0 for n in range(41)]
+    assert measure.entry_time(time, values, 1.0, 0.1) == pytest.approx(29.8e-9, abs=1e-12)
+
+
+def test_entry_time_fails_without_an_entry():
+    time = [0.0, 1e-9, 2e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, [0.0, 0.5, 0.8], 1.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, [1.0, 1.0, 1.0], 1.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, [0.0, 1.0], 1.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, [0.0, 0.5, 1.0], 1.0, 0.0)
+
+
 # dnl
 
 def test_uniform_taps_have_no_dnl():
