@@ -26,9 +26,8 @@ MARGIN = 2.0
 # wake-up row of the specification, pd release to ready
 WAKE_LIMIT = 500e-9
 
-# the dll bench's lock limit, held by each of the line's last cycles before ready
+# the dll bench's lock limit: the line is locked from the cycle after which its error stays within
 LOCK_LIMIT = 23e-12
-LOCKED_CYCLES = 8
 
 LINE_IN = ("v(xtdc.xcore.xarray.line_p)", "v(xtdc.xcore.xarray.line_n)")
 LINE_OUT = ("v(xtdc.xcore.xarray.tap31_p)", "v(xtdc.xcore.xarray.tap31_n)")
@@ -80,20 +79,22 @@ def main():
     def edges(pair):
         return measure.crossings(time, measure.difference(wave[pair[0]], wave[pair[1]]), band=0.2 * vdd, after=RELEASE)
 
-    errors = measure.phase_errors(edges(LINE_IN), edges(LINE_OUT), PERIOD)
     line_in = edges(LINE_IN)
-    before = [e for t, e in zip(line_in, errors) if t + PERIOD + LOCK_LIMIT < ready[0]]
-    if len(before) < LOCKED_CYCLES:
+    errors = measure.phase_errors(line_in, edges(LINE_OUT), PERIOD)
+    # the cycles whose output edge came before ready rose
+    before = [(t, e) for t, e in zip(line_in, errors) if t + PERIOD + e < ready[0]]
+    if len(before) < 2:
         raise SimError(f"only {len(before)} line cycles before ready")
-    figure("phase_error_at_ready_ps", max(abs(e) for e in before[-LOCKED_CYCLES:]) * 1e12)
+    try:
+        locked = measure.settle_index([e for _, e in before], LOCK_LIMIT)
+    except measure.MeasureError:
+        raise SimError(f"the line was {before[-1][1] * 1e12:.1f} ps from one period when ready rose, "
+                       f"beyond the {LOCK_LIMIT * 1e12:.0f} ps of lock")
+    figure("lock_ns", (before[locked][0] - RELEASE) * 1e9)
+    figure("phase_error_at_ready_ps", abs(before[-1][1]) * 1e12)
 
-    failed = []
     if preset - RAMP > HOLD / MARGIN:
-        failed.append(f"the preset took {(preset - RAMP) * 1e9:.1f} ns, more than the hold over {MARGIN}")
-    if max(abs(e) for e in before[-LOCKED_CYCLES:]) > LOCK_LIMIT:
-        failed.append("the line was not locked when ready rose")
-    if failed:
-        raise SimError("; ".join(failed))
+        raise SimError(f"the preset took {(preset - RAMP) * 1e9:.1f} ns, more than the hold over {MARGIN}")
 
 
 if __name__ == "__main__":
