@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test test-python test-rtl tdc sim signoff array layout flow datasheet clean
+.PHONY: all setup test test-python test-rtl tdc sim powerup signoff array layout flow datasheet clean
 
 all: test
 
@@ -33,6 +33,10 @@ tdc: layout
 
 sim: layout flow
 	signoff sim signoff/puftick.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the power-up record behind the datasheet's pd hold, at ss_hot, the slowest preset; CI does not run it
+powerup: layout
+	signoff sim benches/powerup.toml powerup --corner ss_hot --samples 0 --out build/signoff/powerup
 
 # the drawn array and bias block and their LVS netlists, into build/
 layout:

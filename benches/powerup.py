@@ -12,8 +12,8 @@ from puftick_sim import PERIOD, Run, SimError, figure, macro_deck, main_guard, r
 RAMP = 2e-9
 
 # pd held high after the supply is in range, the datasheet's stated minimum: the 279 ns that vctrl
-# took to come within 1% of vdd at ss_hot, the slowest preset, twice over and rounded up, from this
-# record held for 800 ns with no release (203 ns at ss_cold)
+# took to come within 1% of vdd at ss_hot, the slower preset of the two slow corners, twice over
+# and rounded up, from a variant of this bench held for 800 ns with no release (203 ns at ss_cold)
 HOLD = 600e-9
 RELEASE = RAMP + HOLD
 

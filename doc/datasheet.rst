@@ -71,13 +71,13 @@ Pins
      - events, rising edge
    * - pd
      - input
-     - power-down, high is asleep, asynchronous
+     - power-down, high is asleep, asynchronous; held high through power-up
    * - ready
      - output
      - the loop is locked and codes are valid
    * - code[9:0]
      - output
-     - stop minus start in LSB, held until the next code
+     - stop minus start in LSB, read while valid is high; can change between valid pulses
    * - valid
      - output
      - one logic-clock pulse for each new code
@@ -95,7 +95,10 @@ A start edge sets its channel's event latch, which clocks the 32 latches of the 
 capture of coarse counter A and the parity of counter B. The logic synchronises the event flag in two stages, encodes the
 thermometer code and stores the start timestamp, marks it valid and re-arms the channel. A stop edge
 does the same on the stop row, and the code is the stop timestamp less the latest valid start
-timestamp. valid pulses for one logic-clock cycle when code changes. A code leaves the logic 7.5 to
+timestamp. valid pulses for one logic-clock cycle with each new code, and code is read while valid is
+high. Between valid pulses code can change: the code register takes each stop's own timestamp two
+logic-clock cycles (5 ns) before it takes the difference, so the pins show that timestamp until the new
+code, and a stop with no valid start changes them with no valid pulse. A code leaves the logic 7.5 to
 12.7 ns after its stop, and a channel is ready for its next event 12.2 ns after the last one.
 
 A timestamp is 32 coarse counts plus the fine code. Counter A counts in Gray code on the rising logic
@@ -121,12 +124,25 @@ Power-down and wake-up
 
 While pd is high the reference gate is closed at its first stage, the bias branch is off, vctrl is
 preset to vdd (the shortest line delay), the latches are precharged and the logic is held in reset.
-The reference may keep running. When pd falls, the gate opens on a low phase of the reference, the
-phase detector's reference input is held until the first line edge arrives so that the line starts
-below one period, and the loop lengthens the line to one period. At ff_cold the first corrections
-carry the line about 1 ns past one period before it settles, and at tt about 0.2 ns (lock transient
-below), far from the two periods at which it could lock on a harmonic. ready rises after eight consecutive
-in-window cycles of both lock samplers and falls at pd.
+The reference may keep running. pd is held high while the supply comes up and for at least 600 ns
+after the supply is in range, so that the preset has brought vctrl to vdd before the release. Released
+earlier, or powered up with pd low, the line can stay stopped and the loop unlocked, and ready can rise
+with no lock. When pd falls, the gate opens on a low phase of the reference, the phase detector's
+reference input is held until the first line edge arrives so that the line starts below one period,
+and the loop lengthens the line to one period. At ff_cold the first corrections carry the line about
+1 ns past one period before it settles, and at tt about 0.2 ns (lock transient below), far from the
+two periods at which it could lock on a harmonic. ready rises after eight consecutive in-window cycles
+of both lock samplers and falls at pd.
+
+The 600 ns are twice the preset's time at ss_hot, rounded up. The preset is one small PMOS, with least
+drive at the slow corners, and of the two ss_hot is the slower: a variant of the power-up bench held 800
+ns with no release read 279 ns at ss_hot and 203 ns at ss_cold. In the power-up run of commit 5621e55 at
+ss_hot on 2026-12-22 (`make powerup`, the extracted array with the other blocks as schematics, the
+supply from 0 to 1.08 V in 2 ns with pd high and no initial condition), vctrl came within 1% of vdd 279
+ns after the supply was in range and stood at 1.080 V at the release, 600 ns after it. The line then
+came within 23 ps of one period 76.8 ns after the release and ready rose at 89.5 ns, as in the tdc bench
+at ss_hot, released from pd's operating point, in the CI run of 73d803e. The last line cycle before
+ready was 1.0 ps from one period.
 
 An event counts only if its flag reaches the logic's first synchroniser stage after the clock edge that
 raises ready. A start or stop 2 ns or more before ready rises is ignored, one after ready rises is

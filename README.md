@@ -123,7 +123,8 @@ Two commands do all the set-up on a fresh machine with the tools listed below.
 `bash .ci/run` runs what CI runs: the layout scripts, then `signoff run` on each configuration in
 signoff/ (both at once) beside the tests and the logic through the OpenROAD flow (`make flow`), then
 prints the open items of signoff/pending. `make datasheet SPEC=FOLDER` writes the datasheet's tables and plots from
-the run folders of a whole `signoff run`.
+the run folders of a whole `signoff run`. `make powerup` runs the power-up record behind the datasheet's
+pd hold at ss_hot (about 31 minutes), from its own configuration in benches/; CI does not run it.
 
 ## Sign-off
 
@@ -153,7 +154,7 @@ everything that failed is listed in signoff/pending with its reason, and is not 
 | rtl/ | control logic and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model around the control logic |
 | flow/ | the OpenROAD flow script, its settings, constraints and corner reports |
-| benches/ | the benches run by signoff and their measurement code |
+| benches/ | the benches run by signoff, the power-up bench's configuration, and their measurement code |
 | scripts/ | the array netlist generator, the routed logic's SPICE writer and the datasheet's tables and plots |
 | layout/ | the array's and the bias block's layout scripts, which write their GDS and LVS netlists into build/ |
 | signoff/ | the two configurations (the macro's benches, the drawn array), locked limits and the pending list |
