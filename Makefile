@@ -34,7 +34,8 @@ tdc: layout
 sim: layout flow
 	signoff sim signoff/puftick.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# the power-up record behind the datasheet's pd hold, at ss_hot, the slowest preset; CI does not run it
+# the power-up record behind the datasheet's pd hold, at ss_hot, the slower preset of the two slow
+# corners; CI does not run it
 powerup: layout
 	signoff sim benches/powerup.toml powerup --corner ss_hot --samples 0 --out build/signoff/powerup
 
